@@ -1,0 +1,37 @@
+# homingwake build and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/homingwake.toml
+RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
+
+.PHONY: all chain test test-python signoff tables plots lock-check clean
+
+all: cosim
+
+include rtl/logic.mk
+include wcd/wcd.mk
+
+# Run the main job: one frame at 3 mV through the chain at tt
+chain: cosim
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at amp_mv=3
+	$(PYTHON) benches/measure.py chain --payload 0xB4 --start 300e-6 --data $(RUN)/chain.dat --show
+
+# Run every test, then the whole sign-off
+test: cosim test-python test-logic test-logic-fault signoff
+
+test-python:
+	$(PYTHON) -m pytest -q tests/measure tests/wcd
+
+signoff: cosim
+	@echo "signoff: running $(CONFIG) whole"
+	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+	    echo "signoff: open items in signoff/pending:"; sed 's/^/  /' signoff/pending; \
+	    exit $$status
+
+# Sweep the kit for the gm/ID and delay tables
+tables:
+	$(PYTHON) tools/gmid_sweep.py
+
+clean:
+	rm -rf build

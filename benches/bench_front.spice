@@ -1,0 +1,54 @@
+front end bring-up: tank, gain and detector
+.include $ROOT/benches/tank.spice
+.param amp_mv=3
+.param emf = {amp_mv*1e-3/20}
+
+* bench bias standing in for hw_ref
+vdd vdd 0 {vdd}
+ib vdd nb 100n
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vvb vb 0 0.76
+vvcm vcm 0 0.76
+vpre pre 0 pwl(0 {vdd} 50u {vdd} 51u 0)
+
+* carrier on from 300 us to 700 us
+bcar emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 1 : 0)
+
+xtank inp inn vcm emf hw_tank
+xgain vdd 0 inp inn nb vb pre t1p t1n t2p t2n hw_gain
+xdet vdd 0 inp inn t1p t1n t2p t2n nb pre env hw_det
+
+.control
+set num_threads=1
+save v(env) v(inp) v(inn) v(t1p) v(t1n) v(t2p) v(t2n) v(xdet.s0) v(xdet.s1) v(xdet.s2) v(xgain.d1p) i(vdd)
+tran 0.2u 1000u 0 0.2u
+meas tran env_idle avg v(env) from=250u to=295u
+meas tran env_on avg v(env) from=600u to=690u
+meas tran env_min min v(env) from=600u to=690u
+meas tran env_max max v(env) from=600u to=690u
+let vd0 = v(inp)-v(inn)
+let vd1 = v(t1p)-v(t1n)
+let vd2 = v(t2p)-v(t2n)
+meas tran vt pp vd0 from=600u to=690u
+meas tran t1 pp vd1 from=600u to=690u
+meas tran t2 pp vd2 from=600u to=690u
+meas tran s2on avg v(xdet.s2) from=600u to=690u
+meas tran s2idle avg v(xdet.s2) from=250u to=295u
+meas tran env_off avg v(env) from=900u to=990u
+meas tran idd avg i(vdd) from=250u to=295u
+let step = (env_on - env_idle)*1000
+let ripple = (env_max - env_min)*1000
+let vtank = vt*500
+let gain1 = t1/vt
+let gain2 = t2/t1
+echo "env_step_mv = $&step"
+echo "ripple_mv = $&ripple"
+echo "vtank_mv = $&vtank"
+echo "gain1 = $&gain1"
+echo "gain2 = $&gain2"
+echo "env_idle = $&env_idle"
+echo "s2_step = $&s2on $&s2idle"
+echo "env_off = $&env_off"
+echo "idd = $&idd"
+.endc
+.end

@@ -1,0 +1,32 @@
+burst: slicer on a four-bit 3 mV burst after an idle interval
+.include $ROOT/benches/tank.spice
+.include $ROOT/cells/hw_core.spice
+.include $ROOT/cells/hw_rx.spice
+.param amp_mv=3
+.param emf = {amp_mv*1e-3/20}
+
+vdd vdd 0 {vdd}
+ven ens 0 pwl(0 0 10u 0 10.1u {vdd})
+ren ens en 2k
+cen en 0 20f
+
+* bits 0101 from 600 us, no preamble or sync, so a false toggle in the idle interval shows
+* envelope line typed out by benches/frame.py 0x5 --bits 4 --burst --start 600e-6
+vmod mod 0 pwl(0 0 599.5u 0 600.5u 1 724.5u 1 725.5u 0 974.5u 0 975.5u 1 1224.5u 1 1225.5u 0 1474.5u 0 1475.5u 1 1599.5u 1 1600.5u 0)
+bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*v(mod)
+
+xtank inp inn vcm emf hw_tank
+xrx vdd 0 en inp inn vcm dout rdy hw_rx
+* the synchroniser's input as load
+cdout dout 0 5f
+crdy rdy 0 5f
+
+.control
+set num_threads=1
+save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn)
+tran 0.5u 1.9m 0 0.5u
+let vtank = v(inp) - v(inn)
+let nobit = 0*v(dout)
+wrdata burst.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) nobit nobit vtank
+.endc
+.end

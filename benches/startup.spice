@@ -1,0 +1,73 @@
+startup: enable to settled threshold and first valid slicer edge
+.include $ROOT/benches/tank.spice
+.include $ROOT/cells/hw_core.spice
+.include $ROOT/cells/hw_rx.spice
+.param amp_mv=3
+.param emf = {amp_mv*1e-3/20}
+.param tcar = 10
+
+* EN rises at 0 from power-down, no carrier until tcar
+vdd vdd 0 {vdd}
+ven ens 0 pwl(0 0 0.1u {vdd})
+ren ens en 2k
+cen en 0 20f
+
+* a stream of 250 us carrier runs (Manchester 1010...) from tcar
+bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
+
+xtank inp inn vcm emf hw_tank
+xrx vdd 0 en inp inn vcm dout rdy hw_rx
+cdout dout 0 5f
+crdy rdy 0 5f
+
+.control
+set num_threads=1
+save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.pre) v(dout)
+
+* run 1: no carrier; settled values 5 threshold time constants after PRE
+tran 0.5u 3m 0 0.5u
+let vb_final = v(xrx.vb)[length(time) - 1]
+let env_final = v(xrx.env)[length(time) - 1]
+let thr_final = v(xrx.xslicer.thr)[length(time) - 1]
+let error = abs(v(xrx.vb) - vb_final)
+let error = error + (abs(v(xrx.env) - env_final) - error) * (abs(v(xrx.env) - env_final) gt error)
+let error = error + (abs(v(xrx.xslicer.thr) - thr_final) - error) * (abs(v(xrx.xslicer.thr) - thr_final) gt error)
+let t_pre = -1
+let t_err = 0
+meas tran t_pre when v(xrx.pre)=0.9 fall=1
+meas tran t_err when error=2m fall=last
+let t_settle = t_pre
+if t_err gt t_pre
+  let t_settle = t_err
+end
+let t_settle_us = t_settle*1e6
+echo "t_settle_us = $&t_settle_us"
+
+* run 2: the stream starts at t_settle
+let t_car = t_settle
+alterparam tcar = $&t_car
+reset
+tran 0.5u 2m 0 0.5u
+let first = -1
+let late = -1
+let rise2 = -1
+let rise3 = -1
+meas tran first when v(dout)=0.9 rise=1
+meas tran rise2 when v(dout)=0.9 rise=2
+meas tran rise3 when v(dout)=0.9 rise=3
+let t_first_us = (first - t_car)*1e6
+* later rises must follow the stream, one every 500 us
+let lag2 = (rise2 - t_car - 500u)*1e6 - t_first_us
+let lag3 = (rise3 - t_car - 1000u)*1e6 - t_first_us
+echo "t_first_us = $&t_first_us"
+echo "stream_lag_us = $&lag3"
+if first gt 0
+  if abs(lag2) lt 60
+    if abs(lag3) lt 60
+      let t_ready_us = t_settle_us + t_first_us
+      echo "t_ready_us = $&t_ready_us"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+* hw_det successive full-wave envelope detector
+.subckt hw_det VDD VSS INP INN T1P T1N T2P T2N NB PRE ENV
+
+* T0 follower pair on the tank, common source holds the larger side's peak
+* followers sit in their own p-well (deep n-well) with the body on the source, so the source tracks the gate one to one
+XF0P VDD INP S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF0N VDD INN S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sink half a unit (W=2 L=2 from NB), 50 nA, more than the summing network pushes back at 300 mV
+XK0 S0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold cap 2 pF, droop about 0.1 V between half-cycles at 50 nA
+XCH0 S0 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* T1 follower pair on the second stage input
+XF1P VDD T1P S1 S1 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF1N VDD T1N S1 S1 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XK1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCH1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* T2 follower pair on the detector input, the tap that sets the step at 3 mV
+XF2P VDD T2P S2 S2 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF2N VDD T2N S2 S2 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* quarter unit, 25 nA, since the summing network already pulls S2 down
+XK2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCH2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* weighted sum, T2 carries 3/5 (2 Mohm against 6 Mohm for T0 and T1)
+XRS0 S0 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=813
+XRS1 S1 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=813
+XRS2 S2 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
+* filter, 1.2 Mohm in parallel with 4 pF gives about 5 us
+XCF ENV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* precharge shorts across the summing resistors
+XMS0 S0 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1 S1 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 S2 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+Cw1 S0 VSS 5f
+Cw2 S1 VSS 5f
+Cw3 S2 VSS 5f
+Cw4 ENV VSS 10f
+.ends hw_det

@@ -1,0 +1,50 @@
+* hw_gain two-stage source-coupled gain
+.subckt hw_gain VDD VSS INP INN NB VB PRE T1P T1N T2P T2N
+
+* stage 1 pair, DC-coupled to the tank
+* W=40 L=1 at 1 uA a side: 25 nA/um, gm/ID 24 at tt (tables/gmid_nfet_01v8.csv), so the gain stays a resistor ratio
+XM1P D1N INP S1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1N D1P INN S1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* tail 20 copies of the NB unit (W=4 L=2 at 100 nA), 2 uA; copies, because a single W=80 device lands in another bin and runs 18 % high
+XMT1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loads 4 units of 150 kohm (600 kohm, 1844 sq at w=1), from the reference resistor family; gain near 12 with the next stage counted
+XRL1P VDD D1P VSS sky130_fd_pr__res_high_po w=1 l=1844
+XRL1N VDD D1N VSS sky130_fd_pr__res_high_po w=1 l=1844
+
+* stage 1 to stage 2 coupling
+* Cc 2 pF against Rb 5 Mohm puts the high-pass near 16 kHz at tt
+XCC1P D1P T1P sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCC1N D1N T1N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRB1P VB T1P VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+XRB1N VB T1N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+* precharge switches beside the nodes they settle, minimum size to keep leakage off the 5 Mohm nodes
+XMP1P T1P PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1N T1N PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* stage 2 pair, AC-coupled
+XM2P D2N T1P S2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2N D2P T1N S2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMT2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL2P VDD D2P VSS sky130_fd_pr__res_high_po w=1 l=1844
+XRL2N VDD D2N VSS sky130_fd_pr__res_high_po w=1 l=1844
+
+* stage 2 to detector coupling
+XCC2P D2P T2P sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCC2N D2N T2N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRB2P VB T2P VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+XRB2N VB T2N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
+XMP2P T2P PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2N T2N PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* estimated wire loads
+Cw1 S1 VSS 5f
+Cw2 D1P VSS 10f
+Cw3 D1N VSS 10f
+Cw4 T1P VSS 10f
+Cw5 T1N VSS 10f
+Cw6 S2 VSS 5f
+Cw7 D2P VSS 10f
+Cw8 D2N VSS 10f
+Cw9 T2P VSS 10f
+Cw10 T2N VSS 10f
+.ends hw_gain

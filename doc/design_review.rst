@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design began, by reading and hand calculation
+against the plan's numbers and the kit's model files. The table keeps each
+failing case that was found, how severe it was, how the plan or the design
+answers it, and the test or run that now covers it. A second set of cases
+came from a later reading of the plan and the specification; those follow
+the first eight, with what simulation has shown of each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 3 mV the ENV step is only 14 to 26 mV when the follower body sits
+       on VSS, the three taps are weighted equally and a 2 Mohm bias
+       resistor loads the second stage. Against 10 mV of hysteresis and
+       3 mV of offset, 11 to 16 % of seeds fail at ss_cold.
+     - breaks sens_3mv and mismatch_burst
+     - T2 carries 3/5 of the sum, the followers peak-hold on 2 pF, their
+       bodies sit on their sources, Rb is 5 Mohm and each stage runs near
+       gain 12 with its load counted. Hysteresis is 5.5 mV and the pair
+       sigma is budgeted at 1.3 mV.
+     - chain prints env_step_mv and margin_mv at every corner; burst
+       margin_mv; the worst-case-distance table on both margins
+   * - 2
+     - With no carrier THR equals ENV, so the slicer state at PRE release is
+       its offset against h/2, and about 10 % of seeds flip DOUT before any
+       carrier.
+     - breaks mismatch_burst
+     - a built-in offset X of about 8 mV from a reference current keeps THR
+       above ENV at idle
+     - burst keeps 0.5 ms of idle after RDY, and any edge there sets
+       toggles_ok to 0
+   * - 3
+     - THR starts at the idle level and rises with tau_t, so the first
+       falling edge comes late, and at 300 mV THR is far short at the
+       payload start.
+     - breaks mismatch_burst, ready_time, overload_300mv
+     - offset X lets the first fall come at once; FAST shunts R_t to
+       tau_t/8 for about 0.85 ms after the first DOUT rise
+     - chain at 300 mV starts from an idle THR; startup requires later
+       edges to follow the stream
+   * - 4
+     - A run-length decoder split at 6 clocks cannot hold the 30 to 70 us
+       edge shifts that the tank's ring-up and ring-down cause at 300 mV.
+     - breaks overload_300mv
+     - the decoder times intervals between like edges (8.2, 12.3 and
+       16.4 clocks, split at 10 and 14), which cancels a constant duty
+       distortion; DIN is sampled on both clock edges so that a 55 us run
+       is kept while a glitch under 30.5 us is dropped
+     - decoder testbench with duty distortion to +-70 us on 16 clock
+       phases; chain prints run_error_us
+   * - 5
+     - PRE ends before VB has charged the four coupling nodes.
+     - breaks ready_time
+     - PRE switches in a reference leg boost; PRE lasts about 40 us at tt
+     - startup prints t_settle_us from VB, ENV and THR within 2 mV
+   * - 6
+     - PRE ties THR to ENV through the summing resistors, so C_t settles in
+       60 to 110 us.
+     - breaks ready_time
+     - PRE also shorts the summing resistors, and VB and VCM come from
+       matched legs
+     - startup t_settle_us
+   * - 7
+     - A sliding 16-bit compare wakes on wrong identifiers, for example on
+       the preamble itself.
+     - breaks logic_wake
+     - the frame is preamble, sync and payload, and the correlator compares
+       exactly 16 payload bits after a sync, once
+     - not built yet: the correlator and the wake bench stand in
+       signoff/pending
+   * - 8
+     - ENV ripple equal to the hysteresis makes DOUT glitch for 1 to 2 us at
+       each crossing at 300 mV.
+     - threatens overload_300mv
+     - ripple at most 3 mV peak-to-peak (1.9 to 3.6 mV measured in the front
+       end bench), and the decoder drops runs shorter than 30.5 us
+     - chain run_error_us; decoder testbench with glitches
+   * - 9
+     - At 300 mV the sync's carrier-off gap drains THR below the payload's
+       dips, so the first bits are lost.
+     - breaks overload_300mv
+     - the sync is sent as 375 us off followed by 375 us on, so THR
+       recovers before the payload
+     - chain at 300 mV; the frame definition in benches/frame.py. The
+       four leading bit pairs are run in the decoder testbench only; a
+       chain run with each leading pair is pending
+   * - 10
+     - A 20-clock sync rule finds a second sync inside the payload for half
+       of all identifiers, and the first bit is not determined.
+     - breaks logic_wake
+     - the bit polarity is defined (1 is off then on), the sync is found
+       only on a falling interval of 6 or 7 half-bits, which valid data
+       never has, and the first bits are placed by their time from the
+       sync's edges
+     - decoder testbench with all four leading bit pairs
+   * - 11
+     - FAST opens once per enable, so a frame after another tag's frame and
+       a long idle gets no fast acquisition.
+     - breaks sens_3mv and overload_300mv at ss_cold
+     - FAST re-arms after DOUT has been low for about 0.9 ms (an idle timer
+       in hw_pre); gaps inside a frame stay below 0.5 ms
+     - bench_pre shows a second window after 1.2 ms of silence and none
+       after 0.6 ms; a chain case with an earlier frame is pending
+   * - 12
+     - At ff_hot and 3 mV the lead of ENV over the threshold's average
+       falls below X - h/2 plus offset before the sync carrier ends, so
+       DOUT falls early.
+     - threatens sens_3mv at ff_hot
+     - open: the hold condition is to be added to the slicer's window and
+       checked with the offset at plus and minus 3 sigma
+     - pending (chain at ff_hot with shifted slicer offset)
+   * - 13
+     - The startup bench compared THR with its value at 300 us and called a
+       threshold settled that was still 7 mV off.
+     - hides a ready_time miss
+     - settled values are taken 3 ms after enable (more than 5 tau_t after
+       PRE), and a second run starts the carrier at t_settle
+     - startup bench

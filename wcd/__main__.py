@@ -1,0 +1,7 @@
+# Command entry point
+
+import sys
+
+from wcd.cli import main
+
+sys.exit(main())
