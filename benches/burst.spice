@@ -3,7 +3,8 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-.param emf = {amp_mv*1e-3/20}
+* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.1}
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 10u 0 10.1u {vdd})

@@ -3,7 +3,8 @@ chain: tank, receiver and decoder on one frame
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-.param emf = {amp_mv*1e-3/20}
+* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.1}
 
 * supply and enable with a real edge
 vdd vdd 0 {vdd}

@@ -159,12 +159,16 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
         result["edges_extra"] = len(extra)
     result["margin_mv"] = 1e3 * margin(data, judged_runs, judged_pairs, nominal_trip)
 
-    # step from the longest on-run against the idle before the frame
+    # step from the longest on-run against the carrier-off run before it (the sync in a frame)
     longest = max((run for run in all_runs if run[0]), key=lambda run: run[2] - run[1])
     steady_on = window(data["time"], data["env"], longest[2] - 30e-6, longest[2])
-    on_level = sum(steady_on) / len(steady_on)
-    idle = window(data["time"], data["env"], start - 60e-6, start - 10e-6)
-    result["env_step_mv"] = 1e3 * (on_level - sum(idle) / len(idle))
+    before = [run for run in all_runs if run[2] <= longest[1] + 1e-9 and not run[0]]
+    if before and not burst:
+        off_end = before[-1][2]
+        steady_off = window(data["time"], data["env"], off_end - 30e-6, off_end)
+    else:
+        steady_off = window(data["time"], data["env"], start - 60e-6, start - 10e-6)
+    result["env_step_mv"] = 1e3 * (sum(steady_on) / len(steady_on) - sum(steady_off) / len(steady_off))
     result["run_error_us"] = 1e6 * run_error(judged_pairs)
     steady = window(data["time"], data["vtank"], longest[2] - 60e-6, longest[2])
     result["vtank_mv"] = 1e3 * max(abs(value) for value in steady)

@@ -2,6 +2,9 @@
 
 .param ten = 1u
 
+* Gear integration, because trapezoidal steps ring on the 0.1 uA mirror current
+.options method=gear reltol=1e-4
+
 * Supply and enable
 Vdd vdd 0 {vdd}
 Ven enraw 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
@@ -29,14 +32,14 @@ save time v(vdd) v(en) i(Vref) v(xdut.src)
 + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xm3.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm3.msky130_fd_pr__pfet_01v8[gds]
 + @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gm] @m.xdut.xm4.msky130_fd_pr__pfet_01v8[gds]
-tran 20n 200u uic
+tran 20n 200u 0 50n uic
 echo "refstart: transient done"
 
 * Loop gain from the final small-signal parameters
 * The loop is cut at the gate of M2. The degenerated M2 gives
 * gm2 / (1 + (gm2 + gmb2) * R_ref), the PMOS mirror passes gm3 / (gm4 + gds4),
 * and the diode M1 closes it with 1 / (gm1 + gds1 + gds3). R_ref is taken
-* as V(SRC) / ID(M2). A loop that has not started shows a gain near K = 8.
+* as V(SRC) / ID(M2). A loop that never started is reported as 99.
 let last = length(time) - 1
 let gm1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm][last]
 let gds1 = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds][last]
@@ -59,14 +62,15 @@ echo "loop_gain = $&loop_gain"
 
 * Settle window
 linearize v(vdd) v(en) i(Vref)
-let vhalf = v(vdd)[0] / 2
 let iref = i(Vref)
 let npts = length(time)
+let vhalf = v(vdd)[npts - 1] / 2
 let ntail = floor(npts / 4)
 let ifinal = mean(iref[npts - ntail, npts - 1])
 
 * Enable edge, the first sample with EN above half supply
-let above = v(en) gt vhalf
+* Skip the sample at 0, which uic leaves at an arbitrary value
+let above = (v(en) gt vhalf) * (time gt 10n)
 let ten_s = vecmin(time * above + 1 * (1 - above))
 
 * Last sample outside the 5 % band around the final current
@@ -74,6 +78,7 @@ let outside = abs(iref - ifinal) gt 0.05 * ifinal
 let tlast = vecmax(time * outside)
 let t_start_us = (tlast - ten_s) * 1e6
 let i_ref_ua = ifinal * 1e6
+echo "refstart: enable edge at $&ten_s s, last sample out of band at $&tlast s, half supply $&vhalf V"
 
 * Reject a reference that never ran, an edge that never came or a band never reached
 if ifinal < 10e-9

@@ -3,7 +3,8 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-.param emf = {amp_mv*1e-3/20}
+* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.1}
 .param tcar = 10
 
 * EN rises at 0 from power-down, no carrier until tcar
@@ -44,10 +45,14 @@ let t_settle_us = t_settle*1e6
 echo "t_settle_us = $&t_settle_us"
 
 * run 2: the stream starts at t_settle
-let t_car = t_settle
-alterparam tcar = $&t_car
+* Vectors of run 1 stay in its own plot, so carry t_settle over as a variable.
+set carrier_start = $&t_settle
+set settle_us = $&t_settle_us
+alterparam tcar = $carrier_start
 reset
 tran 0.5u 2m 0 0.5u
+let t_car = $carrier_start
+let t_settle_us = $settle_us
 let first = -1
 let late = -1
 let rise2 = -1

@@ -17,8 +17,9 @@ XK1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XCH1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * T2 follower pair on the detector input, the tap that sets the step at 3 mV
-XF2P VDD T2P S2 S2 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XF2N VDD T2N S2 S2 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half width at half the sink current, so every pair runs at 12.5 nA/um and ENV does not move when PRE lets go
+XF2P VDD T2P S2 S2 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF2N VDD T2N S2 S2 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * quarter unit, 25 nA, since the summing network already pulls S2 down
 XK2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCH2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
@@ -35,9 +36,19 @@ XMS0 S0 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMS1 S1 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 S2 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* power-down clamp, so every frame starts from held nodes at VSS
+* PDN is held high by the off pfet's leakage while NB is at VSS, and one NB unit pulls it low once the reference runs.
+XMDN PDN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP PDN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMZ0 S0 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ1 S1 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZ2 S2 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZE ENV PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * estimated wire loads
 Cw1 S0 VSS 5f
 Cw2 S1 VSS 5f
 Cw3 S2 VSS 5f
 Cw4 ENV VSS 10f
+Cw5 PDN VSS 5f
 .ends hw_det

@@ -17,9 +17,10 @@ XCC1P D1P T1P sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCC1N D1N T1N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRB1P VB T1P VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
 XRB1N VB T1N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
-* precharge switches beside the nodes they settle, minimum size to keep leakage off the 5 Mohm nodes
-XMP1P T1P PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1N T1N PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* precharge switches beside the nodes they settle
+* W=2 holds T at VB while the stage outputs recover from the start-up kick; off, both sides sit at VB, so leakage stays off the 5 Mohm nodes
+XMP1P T1P PRE VB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1N T1N PRE VB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * stage 2 pair, AC-coupled
 XM2P D2N T1P S2 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -33,8 +34,8 @@ XCC2P D2P T2P sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCC2N D2N T2N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XRB2P VB T2P VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
 XRB2N VB T2N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=680
-XMP2P T2P PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP2N T2N PRE VB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP2P T2P PRE VB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2N T2N PRE VB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire loads
 Cw1 S1 VSS 5f

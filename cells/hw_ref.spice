@@ -19,8 +19,8 @@ XM1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=8
 XM2 PG G1 SRC VSS sky130_fd_pr__nfet_01v8 w=320 l=2 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * R_ref, four 163 kohm units
-* The bulk of M2 sits on VSS, so most of n drops out of the current. What is
-* left (n over its depletion part, about 1.2) sets R_ref to 650 kohm for 100 nA.
+* With the bulk of M2 on VSS most of n drops out of the current. The models
+* still give I*R_ref = 1.2*UT*ln(K), so R_ref is 650 kohm for 100 nA.
 XRREF1 SRC RREF1 VSS sky130_fd_pr__res_high_po w=1 l=500
 XRREF2 RREF1 RREF2 VSS sky130_fd_pr__res_high_po w=1 l=500
 XRREF3 RREF2 RREF3 VSS sky130_fd_pr__res_high_po w=1 l=500
@@ -183,8 +183,9 @@ XM16 SVCB PREI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XM17 KICK ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Sense 4/0.5 clears KICK within 1 us once G1 rises
 XM18 KICK G1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Injector 1/1 and its enable, strong enough to overdrive the loop
-XM19 PG KICK SINJ VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Injector 0.42/8 and its enable, a few microamps, enough to start the loop
+* A stronger injector pulls PG near VSS and lifts VB and VCM to 1.7 V at enable.
+XM19 PG KICK SINJ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM20 SINJ ENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Couple KICK to VDD (50 fF) so that a supply ramp with EN already high also starts the loop
 XCKICK KICK VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -193,11 +194,27 @@ XCKICK KICK VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Minimum devices, off while listening
 XM21 PG ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM22 G1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Hold VB and VCM at VSS until the loop has settled
+* PG dips to 0.4 V while the loop starts, which pulls PB down and lifts VB and
+* VCM to 1.7 V for about 2 us, and PB settles within 4 us. STRT is precharged
+* while EN is low and one NB unit discharges 2 pF, so the clamps let go about
+* 8 us after the loop starts.
+XMST1 STRT ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMST2 STRT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCST STRT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XMKB VB STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKC VCM STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold the boost gate PB at VDD in power-down
+* Left floating, PB sits near VSS at enable and the boost sources lift VB and
+* VCM to 1.7 V, which charges every coupling, hold and threshold node.
+XM24 PB ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Wider clamp for the 2 pF of tail gates on NB
 XM23 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads
 CW_ENB ENB VSS 2f
+CW_STRT STRT VSS 2f
 CW_ENI ENI VSS 3f
 CW_PREB PREB VSS 2f
 CW_PREI PREI VSS 4f

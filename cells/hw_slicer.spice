@@ -1,14 +1,22 @@
 * hw_slicer adaptive-threshold hysteretic slicer
 .subckt hw_slicer VDD VSS ENV NB PRE FAST DOUT
 
-* threshold, 10 Mohm into 50 pF gives 0.5 ms at tt
-XRT ENV THR VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1355
-XCT THR VSS sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-* fast acquisition shunt, 1.43 Mohm in parallel brings the time constant to 1/8
-XRF ENV RF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=194
+* threshold, 40 Mohm into 25 pF gives 1 ms at tt
+* DOUT must stay high through a 500 us carrier run (the sync merged with a leading 0), which
+* needs tau_t above about 0.55 ms with X + h/2 against half the step.
+* ENV comes from 1.2 Mohm, so the threshold network is kept above 10 Mohm to avoid eating the step.
+XRT ENV THR VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5420
+XCT THR VSS sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+* fast acquisition shunt, 13.3 Mohm in parallel brings the time constant to 1/4
+XRF ENV RF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1804
 XMF RF FAST THR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* precharge short, minimum size because its leakage lands on 10 Mohm
+* precharge short, minimum size because its leakage lands on 40 Mohm
 XMP THR PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down clamp on the threshold, as in the detector
+XMDN PDN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP PDN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMZT THR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS bias from one NB unit
 XMB PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -59,4 +67,5 @@ Cw6 O VSS 5f
 Cw7 DOUT VSS 5f
 Cw8 PB VSS 5f
 Cw9 NH VSS 5f
+Cw10 PDN VSS 5f
 .ends hw_slicer

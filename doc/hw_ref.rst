@@ -1,0 +1,124 @@
+hw_ref current reference
+========================
+
+hw_ref is a weak-inversion beta multiplier with K = 8. M1 (40/2) is the diode,
+M2 (320/2) carries the same current with R_ref in its source, and a PMOS mirror
+of 2/4 units closes the loop. Because the bulk of M2 is tied to VSS, the current
+is close to UT·ln(K)/R_ref. In the kit's models it comes out about 1.2 times
+higher (see Known limitations). R_ref
+is four res_high_po units (w = 1 µm, l = 500 µm, 163 kΩ each), so the unit
+current is 100 nA at tt. It is PTAT over R, so it will fall to 69 nA at ss_cold
+and rise to 145 nA at ff_hot, and every tail in the chain scales with it.
+
+The block also provides two bias voltages at about VGS + 0.25 V. VB biases the
+AC-coupled inputs of the second stage and the detector, and VCM biases the centre
+tap of the coil. When PRE is high, a boost of 5 µA is switched into each of them.
+
+Ports
+-----
+
+====== ========= =========================================================
+Port   Direction Function
+====== ========= =========================================================
+VDD    supply    1.62 V to 1.98 V
+VSS    supply    ground and substrate
+EN     input     1.8 V logic, high to run, low for power-down
+PRE    input     1.8 V logic, high during precharge after enable
+NB     output    gate and drain of the 4/2 NMOS diode that carries the unit
+VB     output    coupling bias, VGS + 0.26 V at tt
+VCM    output    centre-tap bias, identical to VB
+====== ========= =========================================================
+
+Using NB
+--------
+
+NB is the gate of a 4/2 nfet_01v8 diode that carries exactly one unit. You copy
+it with nfet_01v8 at L = 2 µm. Note two properties of this device at 25 nA/µm
+that affect the accuracy of your copy:
+
+- The drain current rises by about 17 % per volt of drain voltage above the
+  diode's own 0.5 V, because gm/gds is only about 150 in weak inversion.
+  A 4/2 copy at VDS = 1.8 V draws 122 nA, not 100 nA.
+- pfet_01v8 and nfet_01v8 do not scale with W. A single 80/2 device draws
+  about 18 % more per µm than the 4/2 diode. To get an exact ratio, repeat the
+  4/2 unit as separate instances. A single 80/2 tail at VDS = 1.8 V draws
+  2.86 µA instead of 2 µA.
+
+Inside the block every ratio is built from repeated units for this reason.
+
+VB and VCM legs
+---------------
+
+Each leg feeds two PMOS units (200 nA) into eight resistor units and a 4/1 diode.
+The diode has the current density of the gain stages' 20/1 input devices at
+1 µA, so the legs track their VGS over process and temperature. The resistor
+drop is PTAT, which gives 0.20 V at −40 C and 0.33 V at 105 C.
+
+While PRE is high, each leg gets a parallel leg that is 25 times stronger: five
+20/4 PMOS sources on their own gate node PB, a 158.5 µm resistor and 25 copies of
+the 4/1 diode, switched at the foot. PB is fed with 1 µA from a PG unit through
+self-cascoded 4/2 mirrors, so that the boost ratio does not depend on drain
+voltage and switching the boost never touches the loop. The boost moves VB by
+less than 5 mV at every corner.
+
+Start-up and power-down
+-----------------------
+
+While EN is low, PG is pulled to VDD, G1 and NB are pulled to VSS, and the
+node KICK is precharged to VDD. When EN rises, an injector driven by KICK pulls
+PG down. As soon as M1 conducts, a sense device discharges KICK. Nothing
+recharges KICK afterwards, so the start-up leg draws no static current. A 50 fF
+MIM capacitor from VDD to KICK starts the loop when the supply ramps with EN
+already high. With EN tied to a supply that ramps in 10 µs, the current is
+within 5 % 8 to 11 µs after EN passes half supply. Without the capacitor the
+loop does not start at ss_cold.
+
+Note that the block does not restart by itself if the loop is lost while EN
+stays high, for example after a deep supply dip. Toggle EN to restart it.
+
+The loop gain at the operating point is 0.32 to 0.33, below 1, so the operating
+point is stable. The refstart testbench computes it from the simulator's small-signal
+parameters with the loop cut at the gate of M2. An AC run with the loop cut at
+the same point gives 0.323 at tt against 0.325 from the formula.
+
+Results
+-------
+
+Schematic with wire loads, from ``signoff sim`` on benches/bench_ref.spice and
+benches/refstart.spice.
+
+================================= ======== ======== ========
+Figure                            tt       ss_cold  ff_hot
+================================= ======== ======== ========
+Unit current in the NB diode (nA) 100      69       145
+4/2 copy at 1.8 V, i_ref_ua       0.122    0.085    0.175
+80/2 tail at 1.8 V, i_tail_ua     2.86     2.15     3.83
+v_vb (V)                          0.773    0.771    0.788
+vb_vcm_mv                         0.00     −0.01    0.00
+Listening current, i_total_ua     0.80     0.55     1.15
+Precharge current, i_pre_ua       11.8     8.0      17.2
+VB shift during PRE, vb_pre_mv    0.3      −4.5     4.6
+Power-down current, i_pd_na       0.10     0.06     4.0
+Start-up, t_start_us              5.5      6.7      4.6
+loop_gain                         0.325    0.333    0.319
+gm/ID of M1 (1/V)                 25.3     32.5     20.0
+gm/ID of M2 (1/V)                 26.6     34.1     21.1
+================================= ======== ======== ========
+
+The four res_xhigh_po coupling nodes in bench_ref settle to VB within 0.005 mV
+at every corner (figure cpl_mv), so no false operating point was seen there.
+
+Known limitations
+-----------------
+
+- Both edges of PRE disturb the outputs briefly. At the rising edge the foot
+  switches close before PB has fallen, so VB and VCM dip by up to 0.3 V for
+  about 3 µs. At the falling edge they rise by up to 11 mV and recover within
+  about 4 µs.
+- VB and VCM match only as well as their devices do. No mismatch run has been
+  made on this block.
+- The unit current is not exactly UT·ln(K)/R_ref. The product I·R_ref is
+  1.21 times UT·ln(K) at tt (65 mV), 1.18 times at ss_cold and 1.23 times at
+  ff_hot. A stage biased from NB therefore has a gain of a resistor ratio times
+  this factor divided by the slope factor of its own input pair, which you
+  should check in the gain stage testbenches.

@@ -1,0 +1,69 @@
+# homingwake
+
+homingwake is a 125 kHz wake-up receiver hard macro in SKY130, built with the
+1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. A coil outside the
+macro delivers an on-off-keyed carrier, Manchester coded at 4 kbit/s. The
+receiver listens at a few microamps, sleeps at tens of nanoamps, and recovers
+the data down to 3 mV peak differential at the tank. The decoder logic finds
+the frame's sync and hands out one bit per Manchester symbol. The front end
+and slicer are sized by worst-case distance over the kit's local mismatch.
+
+```
+ coil + tank              hw_rx (analog macro)                                  logic (SystemVerilog)
+ 7.2 mH, 225 pF  +------------------------------------------------------------+
+ EMF -+-INP----->| hw_gain: st1 -Cc/Rb-> st2 -Cc/Rb-+                           |
+      |          |   |T0             |T1            |T2                         |
+  VCM-+          |   +-----> hw_det: 3 full-wave followers, 3/5 on T2 --ENV--+ |
+ EMF -+-INN----->|                                                          | |
+                 | hw_slicer: THR = RC(ENV), offset X, hysteresis h --DOUT--+-+--> hw_sync -> hw_manchester -> BIT, BIT_VALID
+                 | hw_ref: beta multiplier, NB, VB, VCM                        |
+                 | hw_pre: PRE after EN, FAST window, RDY  ---------------RDY--+--> (RDY holds the decoder)
+                 +------------------------------------------------------------+
+```
+
+## Blocks
+
+| Block | File | Job |
+|---|---|---|
+| hw_ref | cells/hw_ref.spice | beta multiplier (K = 8, res_high_po), start-up, NB unit of 100 nA, VB and VCM legs with a PRE boost |
+| hw_gain | cells/hw_gain.spice | two source-coupled NMOS stages on 600 kohm res_high_po loads, each AC-coupled through 2 pF MIM and 5 Mohm res_xhigh_po |
+| hw_det | cells/hw_det.spice | three follower pairs (tank, second stage input, detector input) peak-holding on 2 pF, summed 1:1:3 into a 5 us filter |
+| hw_slicer | cells/hw_slicer.spice | THR = ENV through 10 Mohm onto 50 pF, low-Vt PMOS comparator with a built-in offset and switched hysteresis from reference currents |
+| hw_pre | cells/hw_pre.spice | precharge one-shot after EN, RDY, the FAST window after the first DOUT rise, re-armed after about 0.9 ms of silence |
+| hw_core | cells/hw_core.spice | hw_gain and hw_det, the part that will be drawn |
+| hw_rx | cells/hw_rx.spice | the analog top, instances only |
+| decoder | rtl/hw_sync.sv, rtl/hw_manchester.sv | two-flop synchroniser on both clock edges, like-edge interval decoder at 32.768 kHz |
+
+The frame is the preamble 0101, a sync of 375 us carrier off followed by
+375 us carrier on, and the payload MSB first. A 1 is sent as carrier off then
+on, a 0 as on then off.
+
+## Results
+
+Every figure below comes from the schematic (transistors, no layout) in one
+`signoff run signoff/homingwake.toml`. Rows that are not met stand in
+signoff/pending with their figures.
+
+RESULTS_TABLE
+
+## Running it
+
+You need the sky130A kit under `PDK_ROOT`, ngspice with d_cosim, Verilator,
+Icarus Verilog, Python 3 with numpy and pytest, and the project's sign-off
+command `signoff`. signoff is the tool that judges every row of the
+specification. Only a run whose last line is SIGNOFF PASS is signed off.
+
+Run the main job, one frame at 3 mV through the chain at the typical corner,
+which prints the figures and the recovered pattern:
+
+    make chain
+
+Run the tests (the decoder testbench, the measurement and distance tests, and
+the whole sign-off run; `.ci/run` calls this):
+
+    make test
+
+Other targets: `make tables` sweeps the kit for the gm/ID and delay tables in
+tables/, `make wcd` runs the worst-case-distance analysis of wcd/runs.txt, and
+`signoff sim signoff/homingwake.toml BENCH --corner tt` runs one bench at one
+corner.
