@@ -114,8 +114,13 @@ def run_error(pairs):
     return worst
 
 
-def margin(data, judged_runs, pairs, nominal_trip):
-    """Smallest peak overdrive of ENV - THR beyond the trip seen at the run's own DOUT edge."""
+def margin(data, judged_runs, pairs, nominal_trip, idle=None):
+    """Smallest peak overdrive of ENV - THR beyond the trip seen at the run's own DOUT edge.
+
+    With an idle interval (begin, end), the distance from the highest ENV - THR
+    there to the rising trip counts too, so an offset that flips the slicer
+    with no carrier shows as a margin below zero.
+    """
     time = data["time"]
     difference = [env - thr for env, thr in zip(data["env"], data["thr"])]
     trip_at = {}
@@ -131,6 +136,10 @@ def margin(data, judged_runs, pairs, nominal_trip):
             worst = min(worst, max(values) - trip)
         else:
             worst = min(worst, trip - min(values))
+    if idle is not None:
+        rising = [trip for (_, direction), trip in trip_at.items() if direction > 0]
+        trip = sum(rising) / len(rising) if rising else nominal_trip[1]
+        worst = min(worst, trip - max(window(time, difference, *idle)))
     return worst
 
 
@@ -157,7 +166,9 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
         result["toggles_ok"] = 1 if missing == 0 and not extra else 0
         result["edges_missing"] = missing
         result["edges_extra"] = len(extra)
-    result["margin_mv"] = 1e3 * margin(data, judged_runs, judged_pairs, nominal_trip)
+    # the burst's idle interval after RDY is judged too
+    idle = (start - 400e-6, start - 10e-6) if burst else None
+    result["margin_mv"] = 1e3 * margin(data, judged_runs, judged_pairs, nominal_trip, idle)
 
     # step from the longest on-run against the carrier-off run before it (the sync in a frame)
     longest = max((run for run in all_runs if run[0]), key=lambda run: run[2] - run[1])

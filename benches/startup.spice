@@ -8,6 +8,9 @@ startup: enable to settled threshold and first valid slicer edge
 .param tcar = 10
 
 * EN rises at 0 from power-down, no carrier until tcar
+* gear integration, because trapezoidal steps ring on the nanoamp supply and bias currents
+.options method=gear
+
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 0.1u {vdd})
 ren ens en 2k

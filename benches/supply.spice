@@ -4,6 +4,9 @@ supply: power-down and listening current of the analog blocks
 .include $ROOT/cells/hw_rx.spice
 
 * EN low for 300 us, then listening with no carrier
+* gear integration, because trapezoidal steps ring on the nanoamp supply and bias currents
+.options method=gear
+
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 300u 0 300.1u {vdd})
 ren ens en 2k

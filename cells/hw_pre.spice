@@ -15,17 +15,16 @@ XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XI3N RDY PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3P RDY PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* idle timer, runs while DOUT is low and re-arms FAST after about 0.75 ms of silence
+* idle timer, runs while DOUT is low and re-arms FAST after about 0.85 ms of silence
 XI4N DOUTB DOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI4P DOUTB DOUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * A DOUT rise lifts TI through a long pfet, so ARMED stays up some microseconds and the latch can set.
 XMIU TI DOUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* two W=4 L=16 in series sink about a tenth of a unit, 10 nA into 10 pF for 0.9 ms
-XMID1 TI NB TID VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMID2 TID NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a 0.42/16 sink on NB, 2.6 nA into 2.5 pF for about 0.85 ms, small so that the swing on TI barely reaches NB
+XMID TI NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PRE arms FAST, so the first frame after enable is acquired fast
 XMIP TI PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCI TI VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XCI TI VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XI5N ARMED TI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI5P ARMED TI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -41,11 +40,11 @@ XS3P SET SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XS4P SET TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * window timer, discharged while FAST is high
-XMFU TF FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* weak precharge, so TF climbs over several microseconds and does not kick NB through the sink stack
+XMFU TF FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFS TF FAST TFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMFD1 TFS NB TFD VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFD2 TFD NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+XMFD TFS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XI6N DONE TF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI6P DONE TF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -205,6 +205,12 @@ XCST STRT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XMKB VB STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKC VCM STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Decouple VB and VCM
+* Both legs are about 1.5 Mohm, so without a capacitor any kick on NB reaches VB
+* through the stage outputs, the coupling capacitors and the four Rb.
+XCVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCVC VCM VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * Hold the boost gate PB at VDD in power-down
 * Left floating, PB sits near VSS at enable and the boost sources lift VB and
 * VCM to 1.7 V, which charges every coupling, hold and threshold node.

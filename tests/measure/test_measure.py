@@ -170,3 +170,16 @@ def test_main_exits_nonzero_without_data(tmp_path, capsys):
     status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(tmp_path / "x.dat")])
     assert status == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_idle_margin_sees_a_rise_towards_the_trip():
+    print("margin: ENV - THR creeping towards the rising trip in idle sets the margin")
+    time = [i * 1e-6 for i in range(600)]
+    for creep in (0.002, 0.008):
+        difference = [creep if t < 300e-6 else 0.02 if t < 310e-6 else 0.05 for t in time]
+        data = {"time": time, "env": difference, "thr": [0.0] * len(time)}
+        runs = [(1, 300e-6, 450e-6)]
+        pairs = [(300e-6, 1, 300e-6)]
+        worst = measure.margin(data, runs, pairs, {1: 0.01, -1: 0.005}, idle=(0.0, 290e-6))
+        # the trip is read at the rising edge (20 mV), the run itself clears it by 30 mV
+        assert worst == pytest.approx(0.02 - creep, abs=1e-9)
