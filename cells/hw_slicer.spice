@@ -48,6 +48,8 @@ XM4 B B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * second stage, load currents mirrored and compared
 XM7 N9 A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8 O B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/4 kept small on purpose: 8/8 halves its share of the offset but puts 1 pF on N9, which
+* slows every DOUT edge by about 10 us and doubled run_error_us at tt
 XM9 N9 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10 O N9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

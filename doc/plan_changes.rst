@@ -1,0 +1,62 @@
+Changes to the plan
+===================
+
+The design departs from the reviewed plan in the points below. Each came
+from a simulation of the first circuit at tt, and each is recorded with its
+cause in the design notes under doc/failures/.
+
+Frame and decoder
+-----------------
+
+- A 1 is sent as carrier off then on and a 0 as on then off. The preamble is
+  0101, and the sync is 375 us carrier off followed by 375 us carrier on (the
+  plan had on then off), so the threshold recovers before the payload.
+- The decoder samples DIN on both edges of the 32.768 kHz clock through a
+  two-flop synchroniser on each edge and accepts a new level after three
+  equal half-clock samples, so every run of 46 us or more is kept and every
+  glitch under 30.5 us is dropped. The plan dropped runs under 2 clocks,
+  which also dropped the 55 us runs that 70 us of duty distortion leaves.
+- Like-edge intervals are counted in half-clocks and split at the midpoints
+  between 2 to 7 half-bits. The sync is a falling-to-falling interval of 6 or
+  7 half-bits, which valid data never has, and the first payload bits are
+  placed by their distance in half-bits from the sync's edges.
+
+Gain and detector
+-----------------
+
+- Each stage has 600 kohm loads, for a gain near 12 with the next stage's
+  5 Mohm counted (the plan had about 10). Tails are 20 copies of the NB unit.
+- The follower pairs sit in their own p-well with the body on the source,
+  hold on 2 pF, and run at 12.5 nA/um in every tap (the T2 pair is half as
+  wide at half the sink current), so ENV does not move when PRE releases the
+  summing shorts.
+- hw_det and hw_slicer each contain a power-down clamp. A node held high by
+  an off pfet's leakage and pulled low by one NB unit gates small NMOS
+  switches that hold the follower sources, ENV and THR at VSS while NB is at
+  VSS. No port changes.
+
+Slicer
+------
+
+- The offset X and the hysteresis both come from reference currents
+  injected into the ENV side of a low-Vt PMOS pair with diode loads. The
+  hysteresis current is switched in while DOUT is low. The plan's
+  cross-coupled loads would need a ratio of about 1.02 for 5 mV in weak
+  inversion, below the loads' own mismatch.
+- tau_t is 1 ms (40 Mohm into 25 pF) instead of 0.5 ms, because DOUT must stay
+  high through a 500 us carrier run (the sync's on-run merged with a leading
+  0), and the threshold resistors stay above 10 Mohm so that they do not load
+  ENV's 1.2 Mohm source. FAST shunts R_t to tau_t/4 instead of tau_t/8.
+
+Reference and precharge
+-----------------------
+
+- hw_ref holds VB and VCM at VSS for about 8 us after its loop starts,
+  because the start-up kick briefly lifted them to 1.7 V. PB (the PRE boost
+  gate) is held at VDD in power-down, the start-up injector is 0.42/8, and VB
+  and VCM each carry 2 pF to VSS.
+- PRE lasts about 70 us at tt (the plan had about 40 us), so that VB and ENV
+  have settled when THR is released.
+- FAST opens at enable as well as at the first DOUT rise after about 1 ms of
+  DOUT low, so that THR reaches its idle level quickly after PRE and every
+  frame after a silence gets fast acquisition. The window lasts about 1 ms.
