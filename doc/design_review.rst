@@ -44,7 +44,8 @@ the first eight, with what simulation has shown of each so far.
        payload start.
      - breaks mismatch_burst, ready_time, overload_300mv
      - offset X lets the first fall come at once; FAST shunts R_t to
-       tau_t/8 for about 0.85 ms after the first DOUT rise
+       tau_t/4 for about 1 ms at enable and at the first DOUT rise after
+       about 1 ms of silence
      - chain at 300 mV starts from an idle THR; startup requires later
        edges to follow the stream
    * - 4
@@ -60,7 +61,8 @@ the first eight, with what simulation has shown of each so far.
    * - 5
      - PRE ends before VB has charged the four coupling nodes.
      - breaks ready_time
-     - PRE switches in a reference leg boost; PRE lasts about 40 us at tt
+     - PRE switches in a reference leg boost; PRE lasts about 70 us at tt,
+       after VB has been released from its start-up clamp
      - startup prints t_settle_us from VB, ENV and THR within 2 mV
    * - 6
      - PRE ties THR to ENV through the summing resistors, so C_t settles in
@@ -106,7 +108,7 @@ the first eight, with what simulation has shown of each so far.
      - FAST opens once per enable, so a frame after another tag's frame and
        a long idle gets no fast acquisition.
      - breaks sens_3mv and overload_300mv at ss_cold
-     - FAST re-arms after DOUT has been low for about 0.9 ms (an idle timer
+     - FAST re-arms after DOUT has been low for about 1 ms (an idle timer
        in hw_pre); gaps inside a frame stay below 0.5 ms
      - bench_pre shows a second window after 1.2 ms of silence and none
        after 0.6 ms; a chain case with an earlier frame is pending
@@ -115,9 +117,11 @@ the first eight, with what simulation has shown of each so far.
        falls below X - h/2 plus offset before the sync carrier ends, so
        DOUT falls early.
      - threatens sens_3mv at ff_hot
-     - open: the hold condition is to be added to the slicer's window and
-       checked with the offset at plus and minus 3 sigma
-     - pending (chain at ff_hot with shifted slicer offset)
+     - tau_t is 1 ms, so DOUT holds through a 500 us carrier run with
+       half the step times exp(-T/tau_t) above X + h/2 (the same case also
+       broke the 3 mV chain at tt with tau_t = 0.5 ms)
+     - chain at 3 mV at every corner; the run with the slicer offset at
+       plus and minus 3 sigma is pending
    * - 13
      - The startup bench compared THR with its value at 300 us and called a
        threshold settled that was still 7 mV off.
@@ -125,3 +129,57 @@ the first eight, with what simulation has shown of each so far.
      - settled values are taken 3 ms after enable (more than 5 tau_t after
        PRE), and a second run starts the carrier at t_settle
      - startup bench
+
+The changes made to the plan since (doc/plan_changes.rst) were reviewed
+again in the same way, by reading and hand calculation against the
+specification, the locked limits and the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At ss_cold the reference current is 0.70 times and the MIM 1.1 times
+       its tt value, so the 70 us PRE grows to about 111 us and enable to
+       the first edge reaches about 144 us before any comparator delay.
+     - threatens ready_time at ss_cold
+     - open: PRE is to be sized for ss_cold, with the detector sinks and
+       the threshold path boosted during PRE
+     - startup bench at every corner; signoff/pending while missed
+   * - 15
+     - Once THR has adapted, an isolated 125 us carrier half-bit reaches
+       only 0.42 of the step above THR, which has to cover X + h + 3 sigma
+       + ripple, and X and h grow by 1.26 at ff_hot. A step model of the
+       pattern 0000 1111 loses edges below about 70 mV of step.
+     - threatens sens_3mv at ff_hot
+     - open: the window rule is restated against the adapted threshold;
+       the ENV step at ff_hot is 55 mV in the chain run
+     - chain at ff_hot (payload 0xB4); chain runs with other patterns are
+       pending
+   * - 16
+     - At 300 mV and ss_cold the second stage's clip level is 0.78 times
+       its tt value, so off half-bits shrink to about 39 us, which the
+       three-sample filter keeps only about half of the time.
+     - threatens overload_300mv at ss_cold
+     - open: a two-sample filter or a shorter T1 hold
+     - chain at 300 mV at every corner
+   * - 17
+     - The hold rule C_hold >= I_sink 4 us/10 mV allows about 5 nA on 2 pF,
+       and hand integration gives 7.2 mV of ENV ripple at ff_hot, above h.
+     - threatens sens_3mv at ff_hot
+     - open: hold capacitors sized from the rule for their real sinks
+     - bench_front prints ripple_mv; ripple at ff_hot is pending
+   * - 18
+     - An idle gap of about 0.45 to 0.8 ms between frames makes a
+       falling-to-falling interval of 6 or 7 half-bits at the next
+       preamble, which the decoder takes for the sync.
+     - threatens logic_wake on repeated frames
+     - the sync is accepted only when the rising edge inside it comes 4
+       half-bits after the rising edge before it, and every sync restarts
+       the decoding
+     - decoder testbench groups with gaps of 0.4 to 0.9 ms

@@ -37,7 +37,7 @@ module hw_manchester (
   logic [6:0] rise_count, fall_count, count;
   logic [7:0] interval;
   logic [2:0] half_bits;
-  logic       sync_found, sync_late;
+  logic       sync_found, sync_late, rise_after_four;
   logic       synced;
   logic [3:0] rise_index, fall_index, edge_index, other_index, gap;
   logic       edge_legal, timeout;
@@ -121,10 +121,20 @@ module hw_manchester (
     else half_bits = 3'd0;
   end
 
+  // Note whether the last rise came 4 half-bits after the one before
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) rise_after_four <= 1'b0;
+    else if (rising) rise_after_four <= half_bits == 3'd4;
+  end
+
   // Detect the sync
-  // Only the sync gives a falling interval of 6 or 7 half-bits. Its fall
-  // lands on index 0 before a payload 1 and on index 1 before a payload 0.
-  assign sync_found = falling && (half_bits >= 3'd6);
+  // An idle gap of about 0.45 to 0.8 ms before the preamble also gives a
+  // falling interval of 6 or 7 half-bits. The sync is told apart by its rise,
+  // which comes 4 half-bits after the last preamble rise, while the first
+  // rise after an idle gap comes 5.5 half-bits or more after the one before.
+  // The sync's fall lands on index 0 before a payload 1 and on index 1 before
+  // a payload 0.
+  assign sync_found = falling && (half_bits >= 3'd6) && rise_after_four;
   assign sync_late  = half_bits == 3'd7;
 
   // Place the edge on the half-bit grid

@@ -6,7 +6,7 @@ LOGIC_BUILD := build/logic
 COSIM_BUILD := build/cosim
 COSIM_LIB := $(COSIM_BUILD)/hw_logic_cosim.so
 LOGIC_TB := tests/logic/tb_manchester.sv
-LOGIC_FAULT := tests/faults/decoder_split.patch
+LOGIC_FAULTS := tests/faults/decoder_split.patch tests/faults/decoder_gap_sync.patch
 LOGIC_MISSES := tests/logic/misses.txt
 LOGIC_CHECK := python3 tests/logic/check_results.py
 
@@ -56,28 +56,31 @@ test-logic-smoke: $(COSIM_LIB)
 	    || { echo "test-logic: cosim_smoke FAILED, see $(LOGIC_BUILD)/cosim_smoke.log"; exit 1; }
 	@echo "test-logic: cosim_smoke passed"
 
-# Check that the planted split fault is caught
-# The unpatched copy must pass apart from its listed misses, and the patched
+# Check that every planted decoder fault is caught
+# The unpatched testbench must pass apart from its listed misses, and each patched
 # copy must fail at least one case that is not listed. A patched run that
 # breaks off (exit 2 from the check) does not count as caught.
 test-logic-fault:
-	@echo "test-logic-fault: applying $(LOGIC_FAULT) to a copy"
 	@rm -rf $(LOGIC_BUILD)/fault
 	@mkdir -p $(LOGIC_BUILD)/fault
-	@cp -r rtl tests $(LOGIC_BUILD)/fault/
-	@cd $(LOGIC_BUILD)/fault && patch -p1 --quiet < $(LOGIC_FAULT)
-	@iverilog -g2012 -o $(LOGIC_BUILD)/fault/clean.vvp $(LOGIC_RTL) $(LOGIC_TB)
-	@cd $(LOGIC_BUILD)/fault && iverilog -g2012 -o patched.vvp $(LOGIC_RTL) $(LOGIC_TB)
 	@echo "test-logic-fault: running the unpatched testbench"
+	@iverilog -g2012 -o $(LOGIC_BUILD)/fault/clean.vvp $(LOGIC_RTL) $(LOGIC_TB)
 	@{ vvp -n $(LOGIC_BUILD)/fault/clean.vvp > $(LOGIC_BUILD)/fault/clean.log 2>&1; \
 	    echo $$? > $(LOGIC_BUILD)/fault/clean.status; }
 	@$(LOGIC_CHECK) $(LOGIC_BUILD)/fault/clean.log $(LOGIC_BUILD)/fault/clean.status \
 	    $(LOGIC_MISSES) --name unpatched \
 	    || { echo "test-logic-fault: unpatched testbench FAILED"; exit 1; }
-	@echo "test-logic-fault: running the patched testbench"
-	@{ vvp -n $(LOGIC_BUILD)/fault/patched.vvp > $(LOGIC_BUILD)/fault/patched.log 2>&1; \
-	    echo $$? > $(LOGIC_BUILD)/fault/patched.status; }
-	@$(LOGIC_CHECK) $(LOGIC_BUILD)/fault/patched.log $(LOGIC_BUILD)/fault/patched.status \
-	    $(LOGIC_MISSES) --name patched; status=$$?; \
-	    test $$status = 1 || { echo "test-logic-fault: fault NOT caught (check status $$status)"; exit 1; }
-	@echo "test-logic-fault: fault caught"
+	@for fault in $(LOGIC_FAULTS); do \
+	    name=$$(basename $$fault .patch); copy=$(LOGIC_BUILD)/fault/$$name; \
+	    echo "test-logic-fault: applying $$fault to a copy"; \
+	    mkdir -p $$copy && cp -r rtl tests $$copy/ \
+	        && (cd $$copy && patch -p1 --quiet < $$fault) \
+	        && (cd $$copy && iverilog -g2012 -o patched.vvp $(LOGIC_RTL) $(LOGIC_TB)) \
+	        || { echo "test-logic-fault: $$name could not be applied or built"; exit 1; }; \
+	    echo "test-logic-fault: running the testbench with $$name"; \
+	    { vvp -n $$copy/patched.vvp > $$copy/patched.log 2>&1; echo $$? > $$copy/patched.status; }; \
+	    $(LOGIC_CHECK) $$copy/patched.log $$copy/patched.status $(LOGIC_MISSES) --name $$name; \
+	    status=$$?; \
+	    test $$status = 1 || { echo "test-logic-fault: $$name NOT caught (check status $$status)"; exit 1; }; \
+	    echo "test-logic-fault: $$name caught"; \
+	done

@@ -8,6 +8,8 @@ module tb_manchester;
   localparam real US = 1000.0;
   localparam real IDLE_AFTER = 1500.0 * US;
   localparam int PHASES = 16;
+  localparam int GAP_PHASES = 8;
+  localparam int GAP_FRAMES = 4;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -24,6 +26,8 @@ module tb_manchester;
 
   logic [31:0] received;
   int received_count;
+  real sync_fall_time;
+  logic early_sync;
 
   hw_sync sync (
       .CLK  (clk),
@@ -50,6 +54,11 @@ module tb_manchester;
       received <= {received[30:0], bit_out};
       received_count <= received_count + 1;
     end
+  end
+
+  // Flag SYNCED rising before the nominal sync fall of the frame
+  always @(posedge synced) begin
+    if ($realtime < sync_fall_time) early_sync = 1'b1;
   end
 
   // Random helpers
@@ -82,19 +91,20 @@ module tb_manchester;
     wait_until(start + duration);
   endtask
 
-  // Send one frame and its trailing idle
+  // Drive one frame from a given start time
   // Carrier-on runs are lengthened by distortion and off runs shortened by
   // it. With glitch_spacing above zero, one run in every glitch_spacing runs
   // that lasts at least glitch_min_run gets a glitch of the opposite level,
-  // near its start, near its end or anywhere inside it.
-  task automatic send_frame(input logic [15:0] payload, input int length, input real distortion,
-                            input real phase, input int glitch_spacing, input real glitch_min_run,
-                            input real idle_after);
+  // near its start, near its end or anywhere inside it. The task returns
+  // after the last edge, with the nominal end of the frame in frame_end.
+  task automatic drive_frame(input logic [15:0] payload, input int length, input real distortion,
+                             input real start, input int glitch_spacing,
+                             input real glitch_min_run, output real frame_end);
     logic half[0:63];
     real edge_time[0:63];
     logic edge_level[0:63];
     int half_count, edge_count, first_glitch;
-    real start, run_length, width, offset;
+    real run_length, width, offset;
     logic level, next;
 
     // Build the preamble 0101
@@ -118,10 +128,6 @@ module tb_manchester;
       half_count += 2;
     end
 
-    // Align to the clock phase
-    @(posedge clk);
-    start = $realtime + 100.0 * US + phase;
-
     // Place the edges
     edge_count = 0;
     level = 1'b0;
@@ -138,6 +144,8 @@ module tb_manchester;
     // Drive the runs
     received = 32'd0;
     received_count = 0;
+    early_sync = 1'b0;
+    sync_fall_time = start + 8 * HALF_BIT;
     first_glitch = (glitch_spacing > 0) ? pick(glitch_spacing) : 0;
     for (int j = 0; j < edge_count; j++) begin
       wait_until(edge_time[j]);
@@ -163,18 +171,66 @@ module tb_manchester;
       end
     end
 
-    wait_until(start + half_count * HALF_BIT + idle_after);
+    frame_end = start + half_count * HALF_BIT;
+  endtask
+
+  // Send one frame and its trailing idle
+  task automatic send_frame(input logic [15:0] payload, input int length, input real distortion,
+                            input real phase, input int glitch_spacing, input real glitch_min_run,
+                            input real idle_after);
+    real frame_end;
+
+    // Align to the clock phase
+    @(posedge clk);
+    drive_frame(payload, length, distortion, $realtime + 100.0 * US + phase, glitch_spacing,
+                glitch_min_run, frame_end);
+    wait_until(frame_end + idle_after);
+  endtask
+
+  // Send frames separated by a fixed idle gap
+  // The grid of every frame follows the previous one by exactly the gap, so
+  // the clock phase moves from frame to frame. Each frame is checked just
+  // before the next one starts, and SYNCED is only required low after the
+  // long idle that follows the last frame. SYNCED must never rise before the
+  // sync of a frame.
+  task automatic send_gapped(input int frames, input real gap, input real distortion,
+                             input real phase);
+    logic [15:0] payload;
+    int length;
+    real start, frame_end, frame_phase, offset;
+
+    @(posedge clk);
+    start = $realtime + 100.0 * US + phase;
+    for (int f = 0; f < frames; f++) begin
+      length = pick(2) ? 16 : 8;
+      payload = $random(seed);
+      offset = start - 100.0 * US - CLOCK_PERIOD / 2.0;
+      frame_phase = offset - CLOCK_PERIOD * $floor(offset / CLOCK_PERIOD);
+      drive_frame(payload, length, distortion, start, 0, 0.0, frame_end);
+
+      if (f + 1 < frames) begin
+        start = frame_end + gap;
+        wait_until(start - 60.0 * US);
+        check_frame("gap", payload, length, distortion, frame_phase, 1'b0, 1'b1);
+      end else begin
+        wait_until(frame_end + IDLE_AFTER);
+        check_frame("gap", payload, length, distortion, frame_phase, 1'b1, 1'b1);
+      end
+    end
   endtask
 
   // Compare what was decoded with what was sent
-  task automatic check_case(input string name, input logic [15:0] payload, input int length,
-                            input real distortion, input real phase);
+  // With idle_done set, SYNCED must also have dropped by the end of the idle,
+  // and with sync_only set, it must not have risen before the sync.
+  task automatic check_frame(input string name, input logic [15:0] payload, input int length,
+                             input real distortion, input real phase, input logic idle_done,
+                             input logic sync_only);
     logic [15:0] expected, got;
     logic ok;
     expected = payload & ((32'd1 << length) - 1);
     got = received[15:0] & ((32'd1 << length) - 1);
-    // Require SYNCED to have dropped by the end of the idle
-    ok = (received_count == length) && (got == expected) && !synced;
+    ok = (received_count == length) && (got == expected) && !(idle_done && synced)
+        && !(sync_only && early_sync);
     group_case++;
     if (ok) begin
       passed++;
@@ -182,10 +238,15 @@ module tb_manchester;
     end else begin
       failed++;
       group_failed++;
-      $display("  FAIL %s.%0d (%s): payload %0d'h%h, d %0.1f us, phase %0.2f us, got %0d bits %h, synced %b",
+      $display("  FAIL %s.%0d (%s): payload %0d'h%h, d %0.1f us, phase %0.2f us, got %0d bits %h, synced %b, early sync %b",
                group_tag, group_case, name, length, expected, distortion / US, phase / US,
-               received_count, received[15:0], synced);
+               received_count, received[15:0], synced, early_sync);
     end
+  endtask
+
+  task automatic check_case(input string name, input logic [15:0] payload, input int length,
+                            input real distortion, input real phase);
+    check_frame(name, payload, length, distortion, phase, 1'b1, 1'b0);
   endtask
 
   // Case ids are the group tag and the case number within the group
@@ -206,6 +267,7 @@ module tb_manchester;
   logic [15:0] directed[0:19];
   int directed_length[0:19];
   real distortions[0:4];
+  real gaps[0:6];
   int spacings[0:3];
   logic [15:0] payload;
   int length;
@@ -221,6 +283,7 @@ module tb_manchester;
     for (int i = 0; i < 20; i++) directed_length[i] = (i < 12) ? 8 : 16;
     distortions = '{0.0, -35.0 * US, 35.0 * US, -70.0 * US, 70.0 * US};
     spacings = '{4, 2, 3, 1};
+    gaps = '{400.0 * US, 450.0 * US, 500.0 * US, 600.0 * US, 700.0 * US, 800.0 * US, 900.0 * US};
 
     // Reset and enable
     #(5.0 * CLOCK_PERIOD);
@@ -308,6 +371,22 @@ module tb_manchester;
       check_case("back to back", payload, length, distortion, phase);
     end
     end_group();
+
+    // Frames separated by short idle gaps
+    // An idle gap of about 0.45 to 0.8 ms followed by the first preamble
+    // half-bit gives a falling interval of 6 or 7 half-bits, like the sync.
+    foreach (gaps[g]) begin
+      start_group($sformatf("gap_%0.0f", gaps[g] / US),
+                  $sformatf("%0d frames with %0.0f us idle between them, d 0 and +-35 us, %0d clock phases",
+                            GAP_FRAMES, gaps[g] / US, GAP_PHASES));
+      for (int k = 0; k < 3; k++) begin
+        for (int p = 0; p < GAP_PHASES; p++) begin
+          phase = p * CLOCK_PERIOD / GAP_PHASES;
+          send_gapped(GAP_FRAMES, gaps[g], distortions[k], phase);
+        end
+      end
+      end_group();
+    end
 
     // Hold RDY low through a frame, which must give no bits
     start_group("rdy_reset", "RDY low and reset");

@@ -28,11 +28,11 @@ and slicer are sized by worst-case distance over the kit's local mismatch.
 | hw_ref | cells/hw_ref.spice | beta multiplier (K = 8, res_high_po), start-up, NB unit of 100 nA, VB and VCM legs with a PRE boost |
 | hw_gain | cells/hw_gain.spice | two source-coupled NMOS stages on 600 kohm res_high_po loads, each AC-coupled through 2 pF MIM and 5 Mohm res_xhigh_po |
 | hw_det | cells/hw_det.spice | three follower pairs (tank, second stage input, detector input) peak-holding on 2 pF, summed 1:1:3 into a 5 us filter |
-| hw_slicer | cells/hw_slicer.spice | THR = ENV through 10 Mohm onto 50 pF, low-Vt PMOS comparator with a built-in offset and switched hysteresis from reference currents |
-| hw_pre | cells/hw_pre.spice | precharge one-shot after EN, RDY, the FAST window after the first DOUT rise, re-armed after about 0.9 ms of silence |
+| hw_slicer | cells/hw_slicer.spice | THR = ENV through 40 Mohm onto 25 pF (1 ms), low-Vt PMOS comparator with a built-in offset of about 8 mV and 5.5 mV of hysteresis, both from reference currents |
+| hw_pre | cells/hw_pre.spice | PRE for about 70 us after the reference starts, RDY, and a FAST window of about 1 ms that opens at enable and again at the first DOUT rise after about 1 ms of silence |
 | hw_core | cells/hw_core.spice | hw_gain and hw_det, the part that will be drawn |
 | hw_rx | cells/hw_rx.spice | the analog top, instances only |
-| decoder | rtl/hw_sync.sv, rtl/hw_manchester.sv | two-flop synchroniser on both clock edges, like-edge interval decoder at 32.768 kHz |
+| decoder | rtl/hw_sync.sv, rtl/hw_manchester.sv | two-flop synchronisers on both clock edges, glitch filter of three half-clock samples, like-edge interval decoder at 32.768 kHz |
 
 The frame is the preamble 0101, a sync of 375 us carrier off followed by
 375 us carrier on, and the payload MSB first. A 1 is sent as carrier off then
