@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/homingwake.toml
 RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
 
-.PHONY: all chain test test-python signoff tables plots lock-check clean
+.PHONY: all chain test test-python signoff tables wcd-table clean
 
 all: cosim
 
@@ -35,3 +35,8 @@ tables:
 
 clean:
 	rm -rf build
+
+# Write the committed table of distances before and after the resize
+wcd-table:
+	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json > doc/wcd_table.rst
+	@echo "wcd-table: doc/wcd_table.rst written"

@@ -7,8 +7,8 @@ front end bring-up: tank, gain and detector
 vdd vdd 0 {vdd}
 ib vdd nb 100n
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vvb vb 0 0.76
-vvcm vcm 0 0.76
+vvb vb 0 0.772
+vvcm vcm 0 0.772
 vpre pre 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 
 * carrier on from 300 us to 700 us
@@ -17,6 +17,10 @@ bcar emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 
 xtank inp inn vcm emf hw_tank
 xgain vdd 0 inp inn nb vb pre t1p t1n t2p t2n hw_gain
 xdet vdd 0 inp inn t1p t1n t2p t2n nb pre env hw_det
+* the slicer as the detector's load
+vfast fast 0 0
+xslicer vdd 0 env nb pre fast dout hw_slicer
+cdout dout 0 5f
 
 .control
 set num_threads=1

@@ -6,6 +6,9 @@ chain: tank, receiver and decoder on one frame
 * 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
 .param emf = {amp_mv*1e-3/20*1.1}
 
+* a 1e14 ohm shunt on every node, because one mismatch run stalled on "timestep too small" at a carrier edge without it
+.options rshunt=1e14
+
 * supply and enable with a real edge
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 10u 0 10.1u {vdd})

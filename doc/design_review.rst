@@ -102,7 +102,7 @@ the first eight, with what simulation has shown of each so far.
      - the bit polarity is defined (1 is off then on), the sync is found
        only on a falling interval of 6 or 7 half-bits, which valid data
        never has, and the first bits are placed by their time from the
-       sync's edges
+       sync's edges (row 18 adds a condition on the sync's rise)
      - decoder testbench with all four leading bit pairs
    * - 11
      - FAST opens once per enable, so a frame after another tag's frame and

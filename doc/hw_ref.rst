@@ -3,7 +3,7 @@ hw_ref current reference
 
 hw_ref is a weak-inversion beta multiplier with K = 8. M1 (40/2) is the diode,
 M2 (320/2) carries the same current with R_ref in its source, and a PMOS mirror
-of 2/4 units closes the loop. Because the bulk of M2 is tied to VSS, the current
+of 4/8 units closes the loop. Because the bulk of M2 is tied to VSS, the current
 is close to UT·ln(K)/R_ref. In the kit's models it comes out about 1.2 times
 higher (see Known limitations). R_ref
 is four res_high_po units (w = 1 µm, l = 500 µm, 163 kΩ each), so the unit
@@ -57,7 +57,7 @@ drop is PTAT, which gives 0.20 V at −40 C and 0.33 V at 105 C.
 While PRE is high, each leg gets a parallel leg that is 25 times stronger: five
 20/4 PMOS sources on their own gate node PB, a 158.5 µm resistor and 25 copies of
 the 4/1 diode, switched at the foot. PB is fed with 1 µA from a PG unit through
-self-cascoded 4/2 mirrors, so that the boost ratio does not depend on drain
+self-cascoded 4/2 mirrors (0.84/16 upper devices), so that the boost ratio does not depend on drain
 voltage and switching the boost never touches the loop. The boost moves VB by
 less than 5 mV at every corner.
 
@@ -65,13 +65,19 @@ Start-up and power-down
 -----------------------
 
 While EN is low, PG is pulled to VDD, G1 and NB are pulled to VSS, and the
-node KICK is precharged to VDD. When EN rises, an injector driven by KICK pulls
-PG down. As soon as M1 conducts, a sense device discharges KICK. Nothing
+node KICK is precharged to VDD. When EN rises, a 0.42/8 injector driven by KICK
+pulls PG down. As soon as M1 conducts, a sense device discharges KICK. Nothing
 recharges KICK afterwards, so the start-up leg draws no static current. A 50 fF
 MIM capacitor from VDD to KICK starts the loop when the supply ramps with EN
 already high. With EN tied to a supply that ramps in 10 µs, the current is
 within 5 % 8 to 11 µs after EN passes half supply. Without the capacitor the
 loop does not start at ss_cold.
+
+The loop overshoots briefly while it starts. To keep that from reaching the
+coupling, hold and threshold nodes, VB and VCM are held at VSS until the node
+STRT (precharged while EN is low, then discharged by one NB unit into 2 pF)
+falls, about 8 us after the loop starts. PB is held at VDD in power-down, and
+VB and VCM each carry 2 pF to VSS against kicks from the rest of the chain.
 
 Note that the block does not restart by itself if the loop is lost while EN
 stays high, for example after a deep supply dip. Toggle EN to restart it.
@@ -85,24 +91,21 @@ Results
 -------
 
 Schematic with wire loads, from ``signoff sim`` on benches/bench_ref.spice and
-benches/refstart.spice.
+benches/refstart.spice at the commit that resized the PG units to 4/8.
 
 ================================= ======== ======== ========
 Figure                            tt       ss_cold  ff_hot
 ================================= ======== ======== ========
-Unit current in the NB diode (nA) 100      69       145
-4/2 copy at 1.8 V, i_ref_ua       0.122    0.085    0.175
-80/2 tail at 1.8 V, i_tail_ua     2.86     2.15     3.83
-v_vb (V)                          0.773    0.771    0.788
-vb_vcm_mv                         0.00     −0.01    0.00
+4/2 copy at 1.8 V, i_ref_ua       0.122    0.084    0.174
+80/2 tail at 1.8 V, i_tail_ua     2.85     2.15     3.80
+v_vb (V)                          0.772    0.771    0.785
+vb_vcm_mv                         0.00     −0.04    0.00
 Listening current, i_total_ua     0.80     0.55     1.15
-Precharge current, i_pre_ua       11.8     8.0      17.2
-VB shift during PRE, vb_pre_mv    0.3      −4.5     4.6
-Power-down current, i_pd_na       0.10     0.06     4.0
-Start-up, t_start_us              5.5      6.7      4.6
-loop_gain                         0.325    0.333    0.319
-gm/ID of M1 (1/V)                 25.3     32.5     20.0
-gm/ID of M2 (1/V)                 26.6     34.1     21.1
+Precharge current, i_pre_ua       11.8     8.0      17.1
+VB shift during PRE, vb_pre_mv    −0.5     −5.9     4.9
+Power-down current, i_pd_na       0.11     0.05     4.1
+Start-up, t_start_us              7.7      9.4      6.5
+loop_gain                         0.327    0.334    0.320
 ================================= ======== ======== ========
 
 The four res_xhigh_po coupling nodes in bench_ref settle to VB within 0.005 mV
@@ -112,9 +115,11 @@ Known limitations
 -----------------
 
 - Both edges of PRE disturb the outputs briefly. At the rising edge the foot
-  switches close before PB has fallen, so VB and VCM dip by up to 0.3 V for
-  about 3 µs. At the falling edge they rise by up to 11 mV and recover within
-  about 4 µs.
+  switches close before PB has fallen, so VB and VCM dip for a few µs. At the
+  falling edge of PRE in the whole receiver at tt, VB and ENV are back within
+  2 mV of their listening values about 4 µs later.
+- VB during PRE differs from VB while listening by −5.9 mV at ss_cold and
+  4.9 mV at ff_hot, and ENV steps by about that much when PRE ends.
 - VB and VCM match only as well as their devices do. No mismatch run has been
   made on this block.
 - The unit current is not exactly UT·ln(K)/R_ref. The product I·R_ref is

@@ -18,7 +18,9 @@ Frame and decoder
   which also dropped the 55 us runs that 70 us of duty distortion leaves.
 - Like-edge intervals are counted in half-clocks and split at the midpoints
   between 2 to 7 half-bits. The sync is a falling-to-falling interval of 6 or
-  7 half-bits, which valid data never has, and the first payload bits are
+  7 half-bits, which valid data never has, whose rising edge came 4 half-bits
+  after the rising edge before it, which an idle gap between frames never
+  gives. Every sync restarts the decoding, and the first payload bits are
   placed by their distance in half-bits from the sync's edges.
 
 Gain and detector

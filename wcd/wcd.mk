@@ -3,8 +3,8 @@
 WCD_PYTHON ?= python3
 WCD_JOBS ?= 2
 WCD_RUNS ?= wcd/runs.txt
-WCD_RESULTS ?= wcd/results
-WCD_TABLE ?= $(WCD_RESULTS)/wcd_table.rst
+WCD_RESULTS ?= wcd/results/after
+WCD_TABLE ?= build/wcd/wcd_table.rst
 
 .PHONY: wcd wcd-test
 

@@ -64,6 +64,21 @@ the whole sign-off run; `.ci/run` calls this):
     make test
 
 Other targets: `make tables` sweeps the kit for the gm/ID and delay tables in
-tables/, `make wcd` runs the worst-case-distance analysis of wcd/runs.txt, and
-`signoff sim signoff/homingwake.toml BENCH --corner tt` runs one bench at one
-corner.
+tables/ (tools/gmid_sweep.py, read with tools/gmid_lookup.py), `make wcd` runs
+the worst-case-distance analysis of wcd/runs.txt, `make wcd-table` writes the
+committed table of distances, and `signoff sim signoff/homingwake.toml BENCH
+--corner tt` runs one bench at one corner. The block benches (bench_front,
+bench_slicer, bench_pre, bench_ref) bring each block up loaded by its next
+stage.
+
+## Documents
+
+| File | Content |
+|---|---|
+| doc/decoder.rst | frame, decoder, ports and its testbench |
+| doc/wcd.rst | the worst-case-distance analysis and the resize it led to |
+| doc/hw_ref.rst | the current reference |
+| doc/design_review.rst | the review cases of the plan and what covers each |
+| doc/plan_changes.rst | where the design departs from the reviewed plan |
+| doc/failures/ | one note per design failure met, with its cause and fix |
+| signoff/pending | every row not met yet, with its figure, and every part not built yet |
