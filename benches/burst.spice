@@ -3,8 +3,11 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
-.param emf = {amp_mv*1e-3/20*1.1}
+* 1.03 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.03}
+
+* tighter reltol, because the default damps the Q = 20 tank by several percent
+.options reltol=3e-4
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 10u 0 10.1u {vdd})

@@ -3,11 +3,12 @@ chain: tank, receiver and decoder on one frame
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
-.param emf = {amp_mv*1e-3/20*1.1}
+* 1.03 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.03}
 
-* a 1e14 ohm shunt on every node, because one mismatch run stalled on "timestep too small" at a carrier edge without it
-.options rshunt=1e14
+* tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
+* "timestep too small" on the tank's source branch at default settings
+.options reltol=3e-4 rshunt=1e14
 
 * supply and enable with a real edge
 vdd vdd 0 {vdd}

@@ -3,13 +3,14 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.1 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
-.param emf = {amp_mv*1e-3/20*1.1}
+* 1.03 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
+.param emf = {amp_mv*1e-3/20*1.03}
 .param tcar = 10
 
 * EN rises at 0 from power-down, no carrier until tcar
-* gear integration, because trapezoidal steps ring on the nanoamp supply and bias currents
-.options method=gear
+
+* tighter reltol, because the default damps the Q = 20 tank by several percent
+.options reltol=3e-4
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 0.1u {vdd})
