@@ -39,13 +39,16 @@ def load(path, columns=COLUMNS):
             raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
         if any(math.isnan(x) or math.isinf(x) for x in numbers):
             raise MeasureError(f"{path}:{number}: nan or inf")
+        if time and numbers[0] < time[-1]:
+            raise MeasureError(f"{path}:{number}: time goes back")
+        # ngspice prints a breakpoint twice at the printed precision, so keep the first
+        if time and numbers[0] == time[-1]:
+            continue
         time.append(numbers[0])
         for index, name in enumerate(columns):
             values[name].append(numbers[2 * index + 1])
     if len(time) < 10:
         raise MeasureError(f"{path}: only {len(time)} rows")
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
     values["time"] = time
     return values
 

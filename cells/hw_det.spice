@@ -3,6 +3,7 @@
 
 * T0 follower pair on the tank, common source holds the larger side's peak
 * followers sit in their own p-well (deep n-well) with the body on the source, so the source tracks the gate one to one
+* W=4 L=1 at 12.5 nA/um, deep in weak inversion (gm/ID near 26 in tables/gmid_nfet_01v8.csv), so the peak costs few mV of VGS
 XF0P VDD INP S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF0N VDD INN S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink half a unit (W=2 L=2 from NB), 50 nA, more than the summing network pushes back at 300 mV
@@ -31,7 +32,7 @@ XRS2 S2 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 * filter, 1.2 Mohm in parallel with 4 pF gives about 5 us
 XCF ENV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* precharge shorts across the summing resistors
+* precharge shorts across the summing resistors, minimum size to keep their charge off ENV
 XMS0 S0 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS1 S1 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 S2 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -35,9 +35,33 @@ slicer mirror and the boost sources was tried and reverted (see
 doc/failures/reference_resize.rst). The slicer mirror was kept at 4/4
 because its 1 pF on N9 slowed the DOUT edges, and the PB diode at 20/4
 because a larger boost group kicked VB when PRE ended. Those two are now the
-largest terms. The chain margin was analysed on the same two circuits. At tt
-one analysis costs about 2.5 CPU-hours of ngspice for the chain and 0.6 for
-the burst.
+largest terms.
+
+The runs behind the table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Circuit
+     - Bench
+   * - burst, before
+     - commit 745e62a
+     - burst deck of that commit (default tolerance, EMF factor 1.1)
+   * - burst, after
+     - commit 04deb3d
+     - the same burst deck
+   * - chain, after
+     - commit 4ff058a
+     - chain deck of that commit (reltol 3e-4, EMF factor 1.03)
+
+The chain margin was not analysed on the circuit before the resize. Two
+attempts stopped on "timestep too small" in single perturbed runs (see
+doc/failures/tank_numerics.rst), and with the fix in place one chain
+analysis takes about an hour of the machine's 8 cores, so only the resized
+circuit was run. The burst analyses ran before the tolerance fix, so their
+tank reached about 2.8 mV instead of 3 mV. Both rows of a pair use the same
+deck, so before and after compare like with like.
 
 The table below is written by ``make wcd-table`` from the committed result
 files in wcd/results/before and wcd/results/after, and each row gives the

@@ -183,3 +183,14 @@ def test_idle_margin_sees_a_rise_towards_the_trip():
         worst = measure.margin(data, runs, pairs, {1: 0.01, -1: 0.005}, idle=(0.0, 290e-6))
         # the trip is read at the rising edge (20 mV), the run itself clears it by 30 mV
         assert worst == pytest.approx(0.02 - creep, abs=1e-9)
+
+
+def test_repeated_time_is_dropped_and_backward_time_fails(tmp_path):
+    print("input: a repeated time row is dropped, time going back fails")
+    path = tmp_path / "chain.dat"
+    rows = [f"{t:.3e} 1 {t:.3e} 2 {t:.3e} 3 {t:.3e} 4 {t:.3e} 5 {t:.3e} 6" for t in range(12)]
+    path.write_text("\n".join(rows[:5] + [rows[4]] + rows[5:]) + "\n")
+    assert len(measure.load(path)["time"]) == 12
+    path.write_text("\n".join(rows[:5] + [rows[2]] + rows[5:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)

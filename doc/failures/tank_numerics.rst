@@ -1,0 +1,19 @@
+Tank numerics
+=============
+
+Two worst-case-distance runs of the chain stopped with "timestep too small"
+on the tank's source branch at a carrier edge, at default tolerances, while
+their neighbours ran. A 1e14 ohm shunt on every node did not cure it, and
+reltol = 3e-4 did.
+
+The tighter tolerance also showed that the default had damped the Q = 20
+tank: the same source gave 3.20 mV at the tank instead of 3.00 mV. The EMF
+factor that restores the amplitude taken by the pads and input gates had
+been set to 1.1 against the damped result and is now 1.03. Gear integration
+was tried too and damped the tank to 2.54 mV, so the chain, burst and startup
+benches use trapezoidal integration at reltol = 3e-4, and only the supply and
+reference benches, which carry no tank, use gear.
+
+At exactly 3.0 mV the tt chain gives margin_mv = 5.5 and run_error_us = 32,
+against 12 and 14 at the 3.2 mV that the earlier damped calibration had
+actually delivered.
