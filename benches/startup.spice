@@ -29,8 +29,8 @@ crdy rdy 0 5f
 set num_threads=1
 save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.pre) v(dout)
 
-* run 1: no carrier; settled values 5 threshold time constants after PRE
-tran 0.5u 3m 0 0.5u
+* run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRE at every corner
+tran 0.5u 8m 0 0.5u
 let vb_final = v(xrx.vb)[length(time) - 1]
 let env_final = v(xrx.env)[length(time) - 1]
 let thr_final = v(xrx.xslicer.thr)[length(time) - 1]

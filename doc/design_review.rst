@@ -126,8 +126,9 @@ the first eight, with what simulation has shown of each so far.
      - The startup bench compared THR with its value at 300 us and called a
        threshold settled that was still 7 mV off.
      - hides a ready_time miss
-     - settled values are taken 3 ms after enable (more than 5 tau_t after
-       PRE), and a second run starts the carrier at t_settle
+     - settled values are taken 8 ms after enable (more than 5 tau_t after
+       PRE at every corner), and a second run starts the carrier at
+       t_settle
      - startup bench
 
 The changes made to the plan since (doc/plan_changes.rst) were reviewed

@@ -52,7 +52,7 @@ The runs behind the table:
      - commit 04deb3d
      - the same burst deck
    * - chain, after
-     - commit 4ff058a
+     - commit cffb714
      - chain deck of that commit (reltol 3e-4, EMF factor 1.03)
 
 The chain margin was not analysed on the circuit before the resize. Two
