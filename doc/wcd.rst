@@ -63,6 +63,11 @@ circuit was run. The burst analyses ran before the tolerance fix, so their
 tank reached about 2.8 mV instead of 3 mV. Both rows of a pair use the same
 deck, so before and after compare like with like.
 
+The chain row's β is not a valid distance. Its nominal margin is an outlier
+against almost every perturbed run, because the slicer's edge timing in the
+chain jumps between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
+It is kept as a record only.
+
 The table below is written by ``make wcd-table`` from the committed result
 files in wcd/results/before and wcd/results/after, and each row gives the
 command that made it.

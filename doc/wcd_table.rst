@@ -1,0 +1,39 @@
+.. list-table:: Worst-case distances
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - f0
+     - Bound
+     - ‖g‖
+     - β
+     - Φ(β)
+     - Largest terms
+     - Command
+   * - margin_mv
+     - tt (worst)
+     - 11.25
+     - ≥ 0
+     - 5.372
+     - 2.09
+     - 0.9818
+     - xrx.xref.xm7b vth (-2.22, 17 %), xrx.xref.xm7a vth (-2.06, 15 %), xrx.xref.xmbc vth (+1.87, 12 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners tt --out wcd/results/before/burst.margin_mv.tt.json``
+   * - margin_mv
+     - tt
+     - 11.26
+     - ≥ 0
+     - 4.931
+     - 2.28
+     - 0.9888
+     - xrx.xref.xmpb vth (-1.69, 12 %), xrx.xslicer.xm9 vth (-1.55, 10 %), xrx.xslicer.xm10 vth (+1.23, 6 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners tt --out wcd/results/after/burst.margin_mv.tt.json``
+   * - margin_mv
+     - tt (worst)
+     - 5.478
+     - ≥ 0
+     - 75.14
+     - 0.07
+     - 0.5291
+     - xrx.xcore.xgain.xrl1n body (+6.22, 1 %), xrx.xcore.xdet.xf1p vth (+6.21, 1 %), xrx.xref.xm6 vth (+6.21, 1 %)
+     - ``python3 -m wcd run --bench benches/chain.spice --figure margin_mv --min 0 --corners tt --out wcd/results/after/chain.margin_mv.tt.json``
