@@ -113,7 +113,7 @@ the first eight, with what simulation has shown of each so far.
      - bench_pre shows a second window after 1.2 ms of silence and none
        after 0.6 ms; a chain case with an earlier frame is pending
    * - 12
-     - At ff_hot and 3 mV the lead of ENV over the threshold's average
+     - At ff_hot and 3 mV the margin of ENV over the threshold's average
        falls below X - h/2 plus offset before the sync carrier ends, so
        DOUT falls early.
      - threatens sens_3mv at ff_hot

@@ -1,6 +1,8 @@
 Decoder and short runs
 ======================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The first decoder sampled DIN once a clock and accepted a level after two
 equal samples. The decoder testbench ended at 3142 passed and 581 failed. With
 70 us of duty distortion a one half-bit run lasts 55 us, which is 1.8 clocks,

@@ -1,6 +1,8 @@
 Detector step at 3 mV
 =====================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The first detector run at tt gave an ENV step of 32 mV at 3 mV against the
 40 mV budget, with 4.8 mV of ripple. The hold capacitors were 0.4 pF, so each
 follower drooped about 0.5 V between half-cycles and did not hold the peak,

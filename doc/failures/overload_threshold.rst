@@ -1,6 +1,8 @@
 300 mV against 3 mV on one threshold time constant
 ==================================================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 At 300 mV the second stage stays clipped through a 125 us carrier-off
 half-bit, so ENV dips by only about a third of its step. After the sync's
 375 us off-run the threshold has drained, and it has to recover above the

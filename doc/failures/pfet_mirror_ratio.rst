@@ -1,6 +1,8 @@
 PMOS mirror ratios
 ==================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The first slicer run latched at ENV - THR = 43 mV instead of the 9 mV
 designed. The operating point showed 74 nA from the 1 um wide offset source,
 where a quarter of a 4 um diode's 100 nA was intended, and 161 nA from an

@@ -1,6 +1,8 @@
 Resizing the reference from the distance table
 ==============================================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The distance analysis of the burst margin at tt put about 70 % of the
 squared gradient on the VB leg sources, the PRE boost bias chain and the
 slicer's second-stage mirror. A first resize enlarged only those devices.

@@ -1,6 +1,8 @@
 Slicer edge timing in the chain
 ===============================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The distance analysis of the chain margin at tt (303 runs, reltol 3e-4) gave
 a nominal margin of 5.48 mV, while 280 of the 302 runs with one parameter
 moved by one sigma gave between 7.5 and 11.7 mV, whatever the device. The

@@ -1,6 +1,8 @@
 Slicer hysteresis
 =================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 With diode loads and cross-coupled devices 1.1 times wider, the slicer's trip
 points came out at +26.6 and -2.8 mV (h = 29 mV) in a slow-ramp run at tt,
 against about 5 mV intended. In weak inversion a cross-coupled ratio of about

@@ -1,6 +1,8 @@
 DOUT through the sync carrier
 =============================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 With tau_t = 0.5 ms and the threshold network at 40 Mohm and 12.5 pF, the
 3 mV chain at tt gave no bits. THR caught up with ENV during the sync's
 375 us carrier run, DOUT fell 130 us early, and the falling interval across

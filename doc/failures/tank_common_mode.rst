@@ -1,6 +1,8 @@
 Tank common-mode oscillation
 ============================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 The first front-end run at tt (bench_front) showed INP near -0.9 V and the T0
 follower source at 1.75 V after 300 us, although the operating point was
 right. The coil was modelled with its loss as series resistance, which leaves

@@ -1,6 +1,8 @@
 Tank numerics
 =============
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 Two worst-case-distance runs of the chain stopped with "timestep too small"
 on the tank's source branch at a carrier edge, at default tolerances, while
 their neighbours ran. A 1e14 ohm shunt on every node did not cure it, and

@@ -1,6 +1,8 @@
 Threshold network loading ENV
 =============================
 
+Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+
 With R_t at 10 Mohm and the FAST shunt at 1.43 Mohm, the threshold network
 loaded the detector's 1.2 Mohm output. During the FAST window every ENV step
 was roughly halved, and after PRE ENV crept up by 15 mV while THR lagged, so
