@@ -2,6 +2,7 @@
 .subckt hw_det VDD VSS INP INN T1P T1N T2P T2N NB PRE ENV
 
 * T0 follower pair on the tank, common source holds the larger side's peak
+* The burst margin's distance table at tt puts 6 % of |g|^2 on the detector, 1 % on the T2 sink.
 * followers sit in their own p-well (deep n-well) with the body on the source, so the source tracks the gate one to one
 * W=4 L=1 at 12.5 nA/um, deep in weak inversion (gm/ID near 26 in tables/gmid_nfet_01v8.csv), so the peak costs few mV of VGS
 XF0P VDD INP S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

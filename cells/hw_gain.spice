@@ -2,6 +2,8 @@
 .subckt hw_gain VDD VSS INP INN NB VB PRE T1P T1N T2P T2N
 
 * stage 1 pair, DC-coupled to the tank
+* The burst margin's distance table at tt puts 6 % of |g|^2 on the whole stage and under
+* 0.5 % on any one device, so the sizes below stand as first sized.
 * W=40 L=1 at 1 uA a side: 25 nA/um, gm/ID 24 at tt (tables/gmid_nfet_01v8.csv), so the gain stays a resistor ratio
 XM1P D1N INP S1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM1N D1P INN S1 VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

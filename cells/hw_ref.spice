@@ -27,8 +27,10 @@ XRREF3 RREF2 RREF3 VSS sky130_fd_pr__res_high_po w=1 l=500
 XRREF4 RREF3 VSS VSS sky130_fd_pr__res_high_po w=1 l=500
 
 * PMOS mirror
-* Unit 2/4 at 100 nA for gm/ID = 15.5 and sigma(Vth) = 2.1 mV. Every PG ratio
-* repeats this unit, because a wider pfet_01v8 carries up to 2x less per um.
+* Unit 4/8 at 100 nA, sigma(Vth) about 1 mV. Every PG ratio repeats this unit,
+* because a wider pfet_01v8 carries up to 2x less per um. It was 2/4 until the
+* burst margin's distance table at tt put 32 % of |g|^2 on the VB leg's two units
+* and 10 % on the boost bias unit; all PG devices moved together to keep the ratios.
 XM3 G1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 PG PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

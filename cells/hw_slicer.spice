@@ -50,6 +50,8 @@ XM7 N9 A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XM8 O B VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 4/4 kept small on purpose: 8/8 halves its share of the offset but puts 1 pF on N9, which
 * slows every DOUT edge by about 10 us and doubled run_error_us at tt
+* M9 and M10 carry 10 % and 6 % of |g|^2 in the burst margin's distance table at tt, the
+* slicer's largest terms; the input pair and loads carry about 2 % each, so they keep their size.
 XM9 N9 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10 O N9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
