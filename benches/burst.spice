@@ -3,8 +3,9 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.03 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
-.param emf = {amp_mv*1e-3/20*1.03}
+* 1.19 gives amp_mv in steady carrier with the pads and input gates detuning the tank (benches/tank_cal.spice);
+* short runs can ring above that, and vtank_mv prints what arrived in the longest one
+.param emf = {amp_mv*1e-3/20*1.19}
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4

@@ -16,6 +16,7 @@ import frame  # noqa: E402
 COLUMNS = ["env", "thr", "dout", "bit", "valid", "vtank"]
 EDGE_EARLY = 40e-6
 EDGE_LATE = 160e-6
+LOWEST_SUPPLY = 1.62
 
 
 class MeasureError(Exception):
@@ -133,12 +134,12 @@ def margin(data, judged_runs, pairs, nominal_trip, idle=None):
     worst = math.inf
     for level, begin, end in judged_runs:
         direction = 1 if level else -1
-        trip = trip_at.get((round(begin * 1e7), direction), nominal_trip[direction])
+        key = (round(begin * 1e7), direction)
+        trip = trip_at.get(key, nominal_trip[direction])
         values = window(time, difference, begin, end + 20e-6)
-        if direction > 0:
-            worst = min(worst, max(values) - trip)
-        else:
-            worst = min(worst, trip - min(values))
+        overdrive = max(values) - trip if direction > 0 else trip - min(values)
+        # a run whose DOUT edge never came has failed, whatever ENV did
+        worst = min(worst, overdrive if key in trip_at else min(overdrive, 0.0))
     if idle is not None:
         rising = [trip for (_, direction), trip in trip_at.items() if direction > 0]
         trip = sum(rising) / len(rising) if rising else nominal_trip[1]
@@ -147,7 +148,8 @@ def margin(data, judged_runs, pairs, nominal_trip, idle=None):
 
 
 def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
-    level = 0.5 * max(data["dout"])
+    # never below half the lowest supply, so a DOUT that stays low gives no edges from noise
+    level = 0.5 * max(max(data["dout"]), LOWEST_SUPPLY)
     all_runs = frame.runs(halves, start)
     end = start + len(halves) * frame.HALF_BIT
     expected = [(begin, 1 if value else -1) for value, begin, _ in all_runs]

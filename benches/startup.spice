@@ -3,8 +3,9 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.03 restores the amplitude that the pads and input gates take by detuning the tank; vtank_mv prints what arrives
-.param emf = {amp_mv*1e-3/20*1.03}
+* 1.19 gives amp_mv in steady carrier with the pads and input gates detuning the tank (benches/tank_cal.spice);
+* short runs can ring above that, and vtank_mv prints what arrived in the longest one
+.param emf = {amp_mv*1e-3/20*1.19}
 .param tcar = 10
 
 * EN rises at 0 from power-down, no carrier until tcar

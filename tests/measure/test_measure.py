@@ -110,10 +110,13 @@ def test_margin_picks_the_smallest_in_both_orders():
     print("margin: the worst run wins, whichever comes first")
     time = [i * 1e-6 for i in range(400)]
     for first, second in ((0.05, 0.02), (0.02, 0.05)):
-        difference = [first if t < 200e-6 else second for t in time]
+        # each run's edge comes where ENV - THR is 10 mV, its peak is first or second
+        difference = [0.01 if (t < 10e-6 or 200e-6 <= t < 210e-6) else first if t < 200e-6 else second
+                      for t in time]
         data = {"time": time, "env": difference, "thr": [0.0] * len(time)}
         runs = [(1, 0.0, 150e-6), (1, 200e-6, 350e-6)]
-        worst = measure.margin(data, runs, [], {1: 0.01, -1: -0.01})
+        pairs = [(0.0, 1, 5e-6), (200e-6, 1, 205e-6)]
+        worst = measure.margin(data, runs, pairs, {1: 0.03, -1: -0.01})
         assert worst == pytest.approx(0.01, abs=1e-9)
 
 
@@ -194,3 +197,26 @@ def test_repeated_time_is_dropped_and_backward_time_fails(tmp_path):
     path.write_text("\n".join(rows[:5] + [rows[2]] + rows[5:]) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.load(path)
+
+
+def test_missing_edge_gives_no_positive_margin():
+    print("margin: a run with no DOUT edge counts as failed even if ENV cleared the nominal trip")
+    time = [i * 1e-6 for i in range(400)]
+    data = {"time": time, "env": [0.05] * len(time), "thr": [0.0] * len(time)}
+    runs = [(1, 100e-6, 250e-6)]
+    missing = [(100e-6, 1, None)]
+    assert measure.margin(data, runs, missing, {1: 0.01, -1: 0.005}) == pytest.approx(0.0)
+    found = [(100e-6, 1, 100e-6)]
+    assert measure.margin(data, runs, found, {1: 0.01, -1: 0.005}) == pytest.approx(0.0)
+    data["env"] = [0.02 if t < 100e-6 else 0.05 for t in time]
+    assert measure.margin(data, runs, found, {1: 0.01, -1: 0.005}) == pytest.approx(0.03, abs=1e-3)
+
+
+def test_dout_that_never_rises_gives_no_edges(tmp_path):
+    print("chain: a DOUT stuck low with millivolt noise gives no edges and no bits")
+    bits = [1, 0, 1, 1, 0, 1, 0, 0]
+    rows = synthetic(frame.frame_halves(bits), 300e-6, 4.2e-3)
+    rows = [row[:3] + (0.001 * ((index % 3) - 1),) + row[4:] for index, row in enumerate(rows)]
+    result = chain_figures(tmp_path, rows, bits, 300e-6)
+    assert result["bits_rx"] == 0
+    assert result["margin_mv"] <= 0
