@@ -14,7 +14,7 @@ include wcd/wcd.mk
 
 # Run the main job: one frame at 3 mV through the chain at tt
 chain: cosim
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at amp_mv=3
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 	$(PYTHON) benches/measure.py chain --payload 0xB4 --start 300e-6 --data $(RUN)/chain.dat --show
 
 # Run every test, then the whole sign-off

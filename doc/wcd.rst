@@ -53,14 +53,15 @@ The runs behind the table:
      - the same burst deck
    * - chain, after
      - commit cffb714
-     - chain deck of that commit (reltol 3e-4, EMF factor 1.03)
+     - chain deck of that commit (reltol 3e-4, EMF factor 1.03, about 2.6 mV in steady carrier)
 
 The chain margin was not analysed on the circuit before the resize. Two
 attempts stopped on "timestep too small" in single perturbed runs (see
 doc/failures/tank_numerics.rst), and with the fix in place one chain
 analysis takes about an hour of the machine's 8 cores, so only the resized
-circuit was run. The burst analyses ran before the tolerance fix, so their
-tank reached about 2.8 mV instead of 3 mV. Both rows of a pair use the same
+circuit was run. The burst analyses ran before the tolerance fix and the chain
+analysis before the steady-carrier calibration, so all three were made with
+the tank below the specified 3 mV (doc/failures/tank_numerics.rst). Both rows of a pair use the same
 deck, so before and after compare like with like.
 
 The chain row's β is not a valid distance. Its nominal margin is an outlier

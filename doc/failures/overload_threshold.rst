@@ -14,6 +14,7 @@ every corner.
 
 Runs at tt: with tau_t = 1 ms the off-run after the sync shrank to 21 us and
 the decoder, which drops runs under 30.5 us, found no bits. With the start-up
-fixed and PRE at 70 us, the same tau_t gave 8 bits at 300 mV and at 3 mV at
-tt. The corners are judged in the signoff run and open rows stand in
-signoff/pending.
+fixed and PRE at 70 us, the same tau_t gave 8 bits at 300 mV at tt, but only
+while the EMF was calibrated about 13 % low. With the steady-carrier
+calibration, 300 mV gives no bits at any corner, while 3 mV gives 8 bits at
+every corner.

@@ -16,6 +16,10 @@ was tried too and damped the tank to 2.54 mV, so the chain, burst and startup
 benches use trapezoidal integration at reltol = 3e-4, and only the supply and
 reference benches, which carry no tank, use gear.
 
-At exactly 3.0 mV the tt chain gives margin_mv = 5.5 and run_error_us = 32,
-against 12 and 14 at the 3.2 mV that the earlier damped calibration had
-actually delivered.
+That factor was still set against the tank's amplitude at the end of the
+chain's 375 us sync carrier, where the slightly detuned tank rings above its
+settled value. A steady carrier (benches/tank_cal.spice) settled at 2.60 mV
+with it, so the factor is now 1.19, which gives 3.00 to 3.01 mV in steady
+carrier at all three corners. Every chain, burst and startup figure before
+that change was taken about 13 % below the specified amplitude, and the
+worst-case-distance results in wcd/results were made that way.

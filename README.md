@@ -67,11 +67,11 @@ Run: `signoff run signoff/homingwake.toml` on commit e5718a5. Every figure is fr
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 <!-- end of results -->
 
-In the same run the startup bench gave t_ready_us = 108.7 at tt and 357.9 at
+In the same run the startup bench gave t_ready_us = 102.9 at tt and 353.8 at
 ss_cold, and no value at ff_hot, where DOUT did not follow the carrier stream,
 so the row shows as not measured. The worst-case distance of the burst margin
 at tt is 2.09 before and 2.28 after the resize of the reference (schematic,
-doc/wcd.rst). The decoder testbench passes 4387 cases and fails 8 listed
+with the tank below 3 mV, doc/wcd.rst). The decoder testbench passes 4387 cases and fails 8 listed
 misses (doc/decoder.rst).
 
 ## Running it
