@@ -45,13 +45,13 @@ Every figure below comes from the schematic (transistors, no layout) in one
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit e5718a5. Every figure is from the schematic (transistors, estimated wire loads, no layout).
+Run: `signoff run signoff/homingwake.toml` on commit a545233. Every figure is from the schematic (transistors, estimated wire loads, no layout).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 8-bit Manchester pattern recovered at 3 mV, typical | at least 8 | 8 | bits | tt amp_mv=3 | 8 | 8 | met on the schematic |
 | All 8 bits recovered at 3 mV peak differential, extracted core | at least 8 | 8 | bits | tt amp_mv=3 | 8 | 8 | met on the schematic |
-| All 8 bits recovered at 300 mV peak differential | at least 8 | 0 | bits | ss_cold amp_mv=300 | 0 | 8 | missed on the schematic |
+| All 8 bits recovered at 300 mV peak differential | at least 8 | 0 | bits | tt amp_mv=300 | 0 | 0 | missed on the schematic |
 | Listening current, analog blocks | at most 12 | 5.7478 | uA | tt | 5.7478 | 5.7478 | met on the schematic |
 | Power-down current, analog blocks | at most 50 | 0.84259 | nA | tt | 0.84259 | 0.84259 | met on the schematic |
 | Power-down current at 105 C, fast (stretch) | at most 300 | 197.68 | nA | ff_hot | 197.68 | 197.68 | met on the schematic (stretch) |
@@ -59,7 +59,7 @@ Run: `signoff run signoff/homingwake.toml` on commit e5718a5. Every figure is fr
 | Reference start-up from all nodes at 0 V (self-biased block) | at most 50 | 9.4 | us | ss_cold | 6.52 | 9.4 | met on the schematic |
 | Slicer toggles correctly on a 3 mV four-bit burst, 19 of 20 samples | at least 0.95 | 0.85 | share | ss_cold, mean of 20 samples | 0.85 | 0.85 | missed on the schematic |
 | Model sensitivity against transistors, bisection on the burst | at most 1.5 |  | dB |  |  |  | not measured |
-| 8 bits recovered at 1.5 mV, typical (stretch) | at least 8 | 0 | bits | tt amp_mv=1.5 | 0 | 0 | missed on the schematic (stretch) |
+| 8 bits recovered at 1.5 mV, typical (stretch) | at least 8 | 2 | bits | tt amp_mv=1.5 | 2 | 2 | missed on the schematic (stretch) |
 | Self-checking bench on the model: 16-bit identifier, wake pin, wrong identifiers | at most 0 |  | cases |  |  |  | not measured |
 | Reset test in Icarus: unknown outputs after reset | at most 0 |  | outputs |  |  |  | not measured |
 | Stock OpenROAD flow: routing and DRC violations | at most 0 |  | violations |  |  |  | not measured |
