@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/homingwake.toml
+CORE_CONFIG := signoff/core.toml
 RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
 
 .PHONY: all chain test test-python signoff tables wcd-table clean
@@ -11,10 +12,11 @@ all: cosim
 
 include rtl/logic.mk
 include wcd/wcd.mk
+include layout/layout.mk
 
 # Run the main job: one frame at 3 mV through the chain at tt
-chain: cosim
-	@# signoff sim exits 1 when any row at tt is missed (300 mV is open); the pattern below still needs the 3 mV run
+chain: cosim layout
+	@# signoff sim exits 1 when a row at tt is missed (the 1.5 mV stretch row is); the pattern below still needs the 3 mV run
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt
 	$(PYTHON) benches/measure.py chain --payload 0xB4 --start 300e-6 --data $(RUN)/chain.dat --show
 
@@ -24,11 +26,15 @@ test: cosim test-python test-logic test-logic-fault signoff
 test-python:
 	$(PYTHON) -m pytest -q tests/measure tests/wcd
 
-signoff: cosim
+signoff: cosim layout
+	@echo "signoff: running $(CORE_CONFIG) whole"
+	@mkdir -p build; $(SIGNOFF) run $(CORE_CONFIG); echo $$? > build/signoff_core.status
 	@echo "signoff: running $(CONFIG) whole"
 	@$(SIGNOFF) run $(CONFIG); status=$$?; \
 	    echo "signoff: open items in signoff/pending:"; sed 's/^/  /' signoff/pending; \
-	    exit $$status
+	    core=$$(cat build/signoff_core.status); \
+	    echo "signoff: $(CORE_CONFIG) exited $$core, $(CONFIG) exited $$status"; \
+	    test $$core = 0 && test $$status = 0
 
 # Sweep the kit for the gm/ID and delay tables
 tables:

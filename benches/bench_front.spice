@@ -1,10 +1,14 @@
 front end bring-up: tank, gain and detector
 .include $ROOT/benches/tank.spice
+.include $ROOT/cells/hw_core.spice
 .param amp_mv=3
 .param emf = {amp_mv*1e-3/20}
 
 * bench bias standing in for hw_ref
 vdd vdd 0 {vdd}
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(env)=0
 ib vdd nb 100n
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vvb vb 0 0.772
@@ -15,16 +19,16 @@ vpre pre 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 bcar emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 1 : 0)
 
 xtank inp inn vcm emf hw_tank
-xgain vdd 0 inp inn nb vb pre t1p t1n t2p t2n hw_gain
-xdet vdd 0 inp inn t1p t1n t2p t2n nb pre env hw_det
+xcore vdd 0 vdd inp inn nb vb pre t1p t1n t2p t2n env hw_core
 * the slicer as the detector's load
 vfast fast 0 0
-xslicer vdd 0 env nb pre fast dout hw_slicer
+vptie ptie 0 {vdd}
+xslicer vdd 0 vdd env nb pre ptie fast dout hw_slicer
 cdout dout 0 5f
 
 .control
 set num_threads=1
-save v(env) v(inp) v(inn) v(t1p) v(t1n) v(t2p) v(t2n) v(xdet.s0) v(xdet.s1) v(xdet.s2) v(xgain.d1p) i(vdd)
+save v(env) v(inp) v(inn) v(t1p) v(t1n) v(t2p) v(t2n) i(vdd)
 tran 0.2u 1000u 0 0.2u
 meas tran env_idle avg v(env) from=250u to=295u
 meas tran env_on avg v(env) from=600u to=690u
@@ -36,8 +40,6 @@ let vd2 = v(t2p)-v(t2n)
 meas tran vt pp vd0 from=600u to=690u
 meas tran t1 pp vd1 from=600u to=690u
 meas tran t2 pp vd2 from=600u to=690u
-meas tran s2on avg v(xdet.s2) from=600u to=690u
-meas tran s2idle avg v(xdet.s2) from=250u to=295u
 meas tran env_off avg v(env) from=900u to=990u
 meas tran idd avg i(vdd) from=250u to=295u
 let step = (env_on - env_idle)*1000
@@ -51,7 +53,6 @@ echo "vtank_mv = $&vtank"
 echo "gain1 = $&gain1"
 echo "gain2 = $&gain2"
 echo "env_idle = $&env_idle"
-echo "s2_step = $&s2on $&s2idle"
 echo "env_off = $&env_off"
 echo "idd = $&idd"
 .endc

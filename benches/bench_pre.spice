@@ -1,35 +1,51 @@
 precharge timing bring-up
-* bench bias standing in for hw_ref, starting 10 us after EN
+* bench bias standing in for hw_ref, starting 10 us after EN, on its own supply
 vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 ib vdd nb pwl(0 0 10u 0 11u 100n)
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* DOUT: a burst at 200 us, silence, a second burst at 2.5 ms
+* DOUT: a burst at 200 us, 0.6 ms of silence, a rise at 1.2 ms, 1.2 ms of silence, a rise at 2.5 ms
 vd dsrc 0 pwl(0 0 200u 0 200.1u {vdd} 325u {vdd} 325.1u 0 450u 0 450.1u {vdd} 575u {vdd} 575.1u 0 1.2m 0 1.2001m {vdd} 1.325m {vdd} 1.3251m 0
 + 2.5m 0 2.5001m {vdd} 2.625m {vdd} 2.6251m 0)
 rd dsrc dout 1k
-xp vdd 0 en nb dout pre fast rdy hw_pre
+xp vddp 0 en nb dout pre pret ptie fast rdy hw_pre
 * slicer and logic inputs as loads
 cpre pre 0 20f
+cpret pret 0 20f
+cptie ptie 0 10f
 cfast fast 0 10f
 crdy rdy 0 10f
+
 .control
 set num_threads=1
-tran 0.5u 3.8m
+save v(pre) v(pret) v(ptie) v(fast) v(xp.fl) v(xp.armed) i(vddp)
+tran 0.5u 4.5m
 meas tran t_pre find time when v(pre)=0.9 fall=1
-meas tran t_fast_on find time when v(fast)=0.9 rise=1
+meas tran t_pret find time when v(pret)=0.9 fall=1
+meas tran t_ptie find time when v(ptie)=0.9 fall=1
+meas tran t_window find time when v(xp.fl)=0.9 fall=1
+meas tran t_armed find time when v(xp.armed)=0.9 rise=1
+meas tran t_window2 find time when v(xp.fl)=0.9 rise=2
+meas tran t_window2_off find time when v(xp.fl)=0.9 fall=2
 meas tran t_fast_off find time when v(fast)=0.9 fall=1
-meas tran t_fast2 find time when v(fast)=0.9 rise=2
-meas tran t_fast2_off find time when v(fast)=0.9 fall=2
-meas tran idd avg i(vdd) from=3.7m to=3.8m
+meas tran idd avg i(vddp) from=4.4m to=4.5m
 let pre_us = (t_pre - 1u)*1e6
-let window_us = (t_fast_off - t_fast_on)*1e6
-let rearm_ms = t_fast2*1e3
-let window2_us = (t_fast2_off - t_fast2)*1e6
+let pret_us = (t_pret - 1u)*1e6
+let ptie_off_us = t_ptie*1e6
+let window_us = (t_window - 1u)*1e6
+let rearm_ms = t_armed*1e3
+let window2_at_ms = t_window2*1e3
+let window2_us = (t_window2_off - t_window2)*1e6
+let fast_off_ms = t_fast_off*1e3
 let ia = -idd*1e9
 echo "pre_us = $&pre_us"
+echo "pret_us = $&pret_us"
+echo "ptie_off_us = $&ptie_off_us"
 echo "window_us = $&window_us"
+echo "fast_off_ms = $&fast_off_ms"
 echo "rearm_at_ms = $&rearm_ms"
+echo "window2_at_ms = $&window2_at_ms"
 echo "window2_us = $&window2_us"
 echo "i_static_na = $&ia"
 .endc

@@ -1,21 +1,17 @@
 * hw_ref bring-up in its chain load
 
 .param ten = 1u
-.param tpre = 30u
-.param tpre_end = 70u
 .param toff = 300u
 
 * Gear integration, because trapezoidal steps ring on the 0.1 uA supply current
 .options method=gear reltol=1e-4
 
-* Supply, enable and precharge
+* Supply and enable
 Vdd vdd 0 {vdd}
 Ven enraw 0 pwl(0 0 {ten} 0 {ten+10n} {vdd} {toff} {vdd} {toff+10n} 0)
 Ren enraw en 2k
-Vpre preraw 0 pwl(0 0 {tpre} 0 {tpre+10n} {vdd} {tpre_end} {vdd} {tpre_end+10n} 0)
-Rpre preraw pre 2k
 
-xdut vdd 0 en pre nb vb vcm hw_ref
+xdut vdd 0 en nb vb vcm hw_ref
 
 * NB load: tail gates, a unit copy and a 2 uA tail, fed from their own supply
 Cnb nb 0 2p
@@ -47,7 +43,7 @@ linearize i(Vdd) i(Vref) i(Vtail) v(vb) v(vcm) v(cpl1) v(cpl2) v(cpl3) v(cpl4)
 let dt = time[1] - time[0]
 
 * Sample windows
-let k_pre = floor(65u / dt)
+let k_early = floor(40u / dt)
 let k_on0 = floor(250u / dt)
 let k_on1 = floor(295u / dt)
 let k_pd0 = floor(450u / dt)
@@ -65,10 +61,9 @@ let vb_vcm_mv = (v_vb - v_vcm) * 1e3
 * Power-down figure
 let i_pd_na = mean(idd[k_pd0, k_pd1]) * 1e9
 
-* Precharge figures, near the end of PRE
-let i_pre_ua = idd[k_pre] * 1e6
-let vb_pre_mv = (v(vb)[k_pre] - v_vb) * 1e3
-let vcm_pre_mv = (v(vcm)[k_pre] - v_vcm) * 1e3
+* VB and VCM 40 us after enable, against their listening values
+let vb_early_mv = (v(vb)[k_early] - v_vb) * 1e3
+let vcm_early_mv = (v(vcm)[k_early] - v_vcm) * 1e3
 
 * Coupling nodes against VB, the worst of four
 let cpl_v = 0
@@ -94,9 +89,8 @@ echo "v_vcm = $&v_vcm"
 echo "vb_vcm_mv = $&vb_vcm_mv"
 echo "i_total_ua = $&i_total_ua"
 echo "i_pd_na = $&i_pd_na"
-echo "i_pre_ua = $&i_pre_ua"
-echo "vb_pre_mv = $&vb_pre_mv"
-echo "vcm_pre_mv = $&vcm_pre_mv"
+echo "vb_early_mv = $&vb_early_mv"
+echo "vcm_early_mv = $&vcm_early_mv"
 echo "cpl_mv = $&cpl_mv"
 .endc
 

@@ -9,6 +9,9 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(xrx.env)=0
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 10u 0 10.1u {vdd})
@@ -28,10 +31,10 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn)
+save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u 1.9m 0 0.5u
 let vtank = v(inp) - v(inn)
 let nobit = 0*v(dout)
-wrdata burst.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) nobit nobit vtank
+wrdata burst.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) nobit nobit vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 .endc
 .end

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Chain and burst figures
-
-Reads the waveforms that the chain and burst decks write and prints the
-figures that signoff judges, as `name = value` lines.
-"""
+"""Chain and burst figures"""
 import argparse
 import math
 import os
@@ -13,10 +9,16 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frame  # noqa: E402
 
-COLUMNS = ["env", "thr", "dout", "bit", "valid", "vtank"]
+COLUMNS = ["env", "thr", "dout", "bit", "valid", "vtank", "ea", "pk", "mok", "pok"]
 EDGE_EARLY = 40e-6
 EDGE_LATE = 160e-6
+RUN_TAIL = 20e-6
 LOWEST_SUPPLY = 1.62
+CHAIN_IDLE = (150e-6, 10e-6)
+BURST_IDLE = (400e-6, 10e-6)
+
+# output and input difference of each comparator
+PATHS = {"mean": ("mok", "env", "thr"), "peak": ("pok", "ea", "pk")}
 
 
 class MeasureError(Exception):
@@ -33,7 +35,8 @@ def load(path, columns=COLUMNS):
         if not fields:
             continue
         if len(fields) != 2 * len(columns):
-            raise MeasureError(f"{path}:{number}: expected {2 * len(columns)} columns, found {len(fields)}")
+            raise MeasureError(f"{path}:{number}: expected {2 * len(columns)} fields, a time and a value for each of "
+                               f"{' '.join(columns)}, found {len(fields)}")
         try:
             numbers = [float(field) for field in fields]
         except ValueError:
@@ -65,6 +68,11 @@ def crossings(time, signal, level):
     return result
 
 
+def logic_level(signal):
+    # never below half the lowest supply, so an output stuck low gives no edges from noise
+    return 0.5 * max(max(signal), LOWEST_SUPPLY)
+
+
 def value_at(time, signal, when):
     if when <= time[0]:
         return signal[0]
@@ -82,10 +90,16 @@ def window(time, signal, begin, end):
     return picked
 
 
-def received_bits(data, level):
+def difference(data, path):
+    _, plus, minus = PATHS[path]
+    return [a - b for a, b in zip(data[plus], data[minus])]
+
+
+def received_bits(data, level, after=0.0):
+    """Bits of the VALID pulses that rise after the judged frame's start; an earlier frame's bits are not counted."""
     bits = []
     for moment, direction in crossings(data["time"], data["valid"], level):
-        if direction > 0:
+        if direction > 0 and moment >= after:
             # BIT is settled for the whole valid pulse, so read it a few microseconds in
             bits.append(1 if value_at(data["time"], data["bit"], moment + 5e-6) > level else 0)
     return bits
@@ -118,52 +132,100 @@ def run_error(pairs):
     return worst
 
 
-def margin(data, judged_runs, pairs, nominal_trip, idle=None):
-    """Smallest peak overdrive of ENV - THR beyond the trip seen at the run's own DOUT edge.
+def read_trips(data, span, nominal):
+    """Mean input difference at each comparator's own output edges within span, per direction.
 
-    With an idle interval (begin, end), the distance from the highest ENV - THR
-    there to the rising trip counts too, so an offset that flips the slicer
-    with no carrier shows as a margin below zero.
+    Returns {path: {direction: (trip, edge count)}}, with the nominal trip and a
+    count of 0 for a direction that has no edge.
     """
     time = data["time"]
-    difference = [env - thr for env, thr in zip(data["env"], data["thr"])]
-    trip_at = {}
-    for ideal, direction, real in pairs:
-        if real is not None:
-            trip_at[(round(ideal * 1e7), direction)] = value_at(time, difference, real)
+    trips = {}
+    for path, (output, _, _) in PATHS.items():
+        signal = difference(data, path)
+        edges = [edge for edge in crossings(time, data[output], logic_level(data[output]))
+                 if span[0] <= edge[0] <= span[1]]
+        trips[path] = {}
+        for direction in (1, -1):
+            readings = [value_at(time, signal, moment) for moment, sense in edges if sense == direction]
+            if readings:
+                trips[path][direction] = (sum(readings) / len(readings), len(readings))
+            else:
+                trips[path][direction] = (nominal[path][direction], 0)
+    return trips
+
+
+def idle_margin(data, trips, idle):
+    """Rising trip of the mean path less the highest ENV - THR with no carrier."""
+    highest = max(window(data["time"], difference(data, "mean"), *idle))
+    return trips["mean"][1][0] - highest
+
+
+def margin(data, judged_runs, pairs, trips, idle=None):
+    """Smallest overdrive of the judged runs beyond the trips, and of the idle interval if given.
+
+    An on-run needs both comparators high, so the weaker path sets its margin.
+    An off-run needs either one low, so the stronger path sets it.
+    """
+    time = data["time"]
+    signals = {path: difference(data, path) for path in PATHS}
+    arrived = {(round(ideal * 1e7), direction) for ideal, direction, real in pairs if real is not None}
     worst = math.inf
     for level, begin, end in judged_runs:
         direction = 1 if level else -1
-        key = (round(begin * 1e7), direction)
-        trip = trip_at.get(key, nominal_trip[direction])
-        values = window(time, difference, begin, end + 20e-6)
-        overdrive = max(values) - trip if direction > 0 else trip - min(values)
-        # a run whose DOUT edge never came has failed, whatever ENV did
-        worst = min(worst, overdrive if key in trip_at else min(overdrive, 0.0))
+        overdrives = []
+        for path, signal in signals.items():
+            values = window(time, signal, begin, end + RUN_TAIL)
+            trip = trips[path][direction][0]
+            overdrives.append(max(values) - trip if direction > 0 else trip - min(values))
+        overdrive = min(overdrives) if direction > 0 else max(overdrives)
+        # a run whose DOUT edge never came has failed, whatever the comparators saw
+        if (round(begin * 1e7), direction) not in arrived:
+            overdrive = min(overdrive, 0.0)
+        worst = min(worst, overdrive)
     if idle is not None:
-        rising = [trip for (_, direction), trip in trip_at.items() if direction > 0]
-        trip = sum(rising) / len(rising) if rising else nominal_trip[1]
-        worst = min(worst, trip - max(window(time, difference, *idle)))
+        worst = min(worst, idle_margin(data, trips, idle))
     return worst
 
 
-def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
-    # never below half the lowest supply, so a DOUT that stays low gives no edges from noise
-    level = 0.5 * max(max(data["dout"]), LOWEST_SUPPLY)
+def shortest_run(actual, span):
+    """Shortest time between consecutive DOUT edges within span, or None with fewer than two."""
+    moments = [moment for moment, _ in actual if span[0] <= moment <= span[1]]
+    if len(moments) < 2:
+        return None
+    return min(b - a for a, b in zip(moments, moments[1:]))
+
+
+def expected_edges(halves, start):
+    """DOUT edges that the frame's carrier calls for, as (time, direction), and its runs."""
     all_runs = frame.runs(halves, start)
-    end = start + len(halves) * frame.HALF_BIT
     expected = [(begin, 1 if value else -1) for value, begin, _ in all_runs]
     if all_runs[-1][0]:
-        expected.append((end, -1))
+        expected.append((start + len(halves) * frame.HALF_BIT, -1))
     expected = [(when, direction) for when, direction in expected if not (when == start and direction < 0)]
+    return expected, all_runs
+
+
+def judged_span(halves, start, judged_from):
+    # the judged frame spans the match windows of its first and last DOUT edges
+    expected, _ = expected_edges(halves, start)
+    return judged_from - EDGE_EARLY, expected[-1][0] + EDGE_LATE
+
+
+def figures(data, halves, start, sent_bits, judged_from, burst, nominal):
+    level = logic_level(data["dout"])
+    expected, all_runs = expected_edges(halves, start)
     actual = crossings(data["time"], data["dout"], level)
     pairs, extra = match_edges(expected, actual)
     judged_pairs = [pair for pair in pairs if pair[0] >= judged_from - 1e-9]
     judged_runs = [run for run in all_runs if run[1] >= judged_from - 1e-9]
+    span = judged_span(halves, start, judged_from)
+    trips = read_trips(data, span, nominal)
+    before, after = BURST_IDLE if burst else CHAIN_IDLE
+    idle = (start - before, start - after)
 
     result = {}
     if not burst:
-        bits = received_bits(data, 0.5 * max(max(data["valid"]), level))
+        bits = received_bits(data, 0.5 * max(max(data["valid"]), level), start)
         result["bits_rx"] = len(bits)
         result["bits_ok"] = sum(1 for got, sent in zip(bits, sent_bits) if got == sent)
     else:
@@ -171,16 +233,16 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
         result["toggles_ok"] = 1 if missing == 0 and not extra else 0
         result["edges_missing"] = missing
         result["edges_extra"] = len(extra)
-    # the burst's idle interval after RDY is judged too
-    idle = (start - 400e-6, start - 10e-6) if burst else None
-    result["margin_mv"] = 1e3 * margin(data, judged_runs, judged_pairs, nominal_trip, idle)
+    # the burst's idle interval after RDY is judged in its margin too
+    result["margin_mv"] = 1e3 * margin(data, judged_runs, judged_pairs, trips, idle if burst else None)
+    result["idle_margin_mv"] = 1e3 * idle_margin(data, trips, idle)
 
     # step from the longest on-run against the carrier-off run before it (the sync in a frame)
     longest = max((run for run in all_runs if run[0]), key=lambda run: run[2] - run[1])
     steady_on = window(data["time"], data["env"], longest[2] - 30e-6, longest[2])
-    before = [run for run in all_runs if run[2] <= longest[1] + 1e-9 and not run[0]]
-    if before and not burst:
-        off_end = before[-1][2]
+    before_runs = [run for run in all_runs if run[2] <= longest[1] + 1e-9 and not run[0]]
+    if before_runs and not burst:
+        off_end = before_runs[-1][2]
         steady_off = window(data["time"], data["env"], off_end - 30e-6, off_end)
     else:
         steady_off = window(data["time"], data["env"], start - 60e-6, start - 10e-6)
@@ -188,7 +250,26 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal_trip):
     result["run_error_us"] = 1e6 * run_error(judged_pairs)
     steady = window(data["time"], data["vtank"], longest[2] - 60e-6, longest[2])
     result["vtank_mv"] = 1e3 * max(abs(value) for value in steady)
+
+    # leave the figure out, not zero, when DOUT gave no run to time
+    shortest = shortest_run(actual, span)
+    if shortest is None:
+        print("measure: fewer than two DOUT edges in the judged frame, shortest_run_us not printed", file=sys.stderr)
+    else:
+        result["shortest_run_us"] = 1e6 * shortest
     return result
+
+
+def describe_trips(trips):
+    lines = []
+    for path, by_direction in trips.items():
+        parts = []
+        for direction, name in ((1, "rising"), (-1, "falling")):
+            trip, count = by_direction[direction]
+            source = f"mean of {count} edges" if count else "nominal"
+            parts.append(f"{name} {1e3 * trip:+.2f} mV ({source})")
+        lines.append(f"{path + ' trips':<12}{', '.join(parts)}")
+    return lines
 
 
 def main(argv=None):
@@ -200,7 +281,9 @@ def main(argv=None):
     parser.add_argument("--data", default=None, help="waveform file (default: $SIGNOFF_DIR/KIND.dat)")
     parser.add_argument("--rise-mv", type=float, default=10.8, help="nominal rising trip of ENV - THR")
     parser.add_argument("--fall-mv", type=float, default=5.4, help="nominal falling trip of ENV - THR")
-    parser.add_argument("--show", action="store_true", help="also print the sent and recovered pattern")
+    parser.add_argument("--peak-rise-mv", type=float, default=-20.0, help="nominal rising trip of EA - PK")
+    parser.add_argument("--peak-fall-mv", type=float, default=-25.0, help="nominal falling trip of EA - PK")
+    parser.add_argument("--show", action="store_true", help="also print the trips and the sent and recovered pattern")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -210,18 +293,23 @@ def main(argv=None):
     halves = frame.frame_halves(sent, sync=not burst)
     # the chain is judged from the sync on, the burst from its first run
     judged_from = args.start + (0 if burst else 2 * len(frame.PREAMBLE) * frame.HALF_BIT)
+    nominal = {"mean": {1: args.rise_mv * 1e-3, -1: args.fall_mv * 1e-3},
+               "peak": {1: args.peak_rise_mv * 1e-3, -1: args.peak_fall_mv * 1e-3}}
     try:
         data = load(path)
-        result = figures(data, halves, args.start, sent, judged_from, burst,
-                         {1: args.rise_mv * 1e-3, -1: args.fall_mv * 1e-3})
+        result = figures(data, halves, args.start, sent, judged_from, burst, nominal)
+        trips = read_trips(data, judged_span(halves, args.start, judged_from), nominal) if args.show else None
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if args.show:
+        for line in describe_trips(trips):
+            print(line)
     if args.show and not burst:
-        level = 0.5 * max(max(data["valid"]), 0.5 * max(data["dout"]))
-        got = received_bits(data, level)
+        level = 0.5 * max(max(data["valid"]), logic_level(data["dout"]))
+        got = received_bits(data, level, args.start)
         print(f"sent      {''.join(map(str, sent))}")
         print(f"recovered {''.join(map(str, got)) or '(nothing)'}")
     return 0

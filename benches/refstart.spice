@@ -9,9 +9,8 @@
 Vdd vdd 0 {vdd}
 Ven enraw 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 Ren enraw en 2k
-Vpre pre 0 0
 
-xdut vdd 0 en pre nb vb vcm hw_ref
+xdut vdd 0 en nb vb vcm hw_ref
 
 * NB load: chain tail gates, a unit copy and a 2 uA tail
 Cnb nb 0 2p

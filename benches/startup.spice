@@ -12,6 +12,9 @@ startup: enable to settled threshold and first valid slicer edge
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(xrx.env)=0
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 0.1u {vdd})
@@ -28,34 +31,40 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.pre) v(dout)
+save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
 
-* run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRE at every corner
+* run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
+* PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
 tran 0.5u 8m 0 0.5u
+let peak = v(xrx.xslicer.pk) - v(xrx.xslicer.ea)
 let vb_final = v(xrx.vb)[length(time) - 1]
 let env_final = v(xrx.env)[length(time) - 1]
 let thr_final = v(xrx.xslicer.thr)[length(time) - 1]
+let peak_final = peak[length(time) - 1]
 let error = abs(v(xrx.vb) - vb_final)
 let error = error + (abs(v(xrx.env) - env_final) - error) * (abs(v(xrx.env) - env_final) gt error)
 let error = error + (abs(v(xrx.xslicer.thr) - thr_final) - error) * (abs(v(xrx.xslicer.thr) - thr_final) gt error)
-let t_pre = -1
+let error = error + (abs(peak - peak_final) - error) * (abs(peak - peak_final) gt error)
+let t_pret = -1
 let t_err = 0
-meas tran t_pre when v(xrx.pre)=0.9 fall=1
+meas tran t_pret when v(xrx.pret)=0.9 fall=1
 meas tran t_err when error=2m fall=last
-let t_settle = t_pre
-if t_err gt t_pre
+let t_settle = t_pret
+if t_err gt t_pret
   let t_settle = t_err
 end
 let t_settle_us = t_settle*1e6
 echo "t_settle_us = $&t_settle_us"
 
-* run 2: the stream starts at t_settle
+* run 2: the stream starts at t_settle and runs past its third rise, whatever t_settle is
 * Vectors of run 1 stay in its own plot, so carry t_settle over as a variable.
+let t_stop = t_settle + 1.3m
 set carrier_start = $&t_settle
 set settle_us = $&t_settle_us
+set stop_time = $&t_stop
 alterparam tcar = $carrier_start
 reset
-tran 0.5u 2m 0 0.5u
+tran 0.5u $stop_time 0 0.5u
 let t_car = $carrier_start
 let t_settle_us = $settle_us
 let first = -1

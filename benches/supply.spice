@@ -6,6 +6,9 @@ supply: power-down and listening current of the analog blocks
 * EN low for 300 us, then listening with no carrier
 * gear integration, because trapezoidal steps ring on the nanoamp supply and bias currents
 .options method=gear
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(xrx.env)=0
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 300u 0 300.1u {vdd})

@@ -6,6 +6,9 @@ tank calibration: steady carrier at the tank output
 * same EMF factor as the chain, burst and startup benches
 .param emf = {amp_mv*1e-3/20*1.19}
 .options reltol=3e-4
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(xrx.env)=0
 
 vdd vdd 0 {vdd}
 ven ens 0 pwl(0 0 10u 0 10.1u {vdd})

@@ -1,5 +1,5 @@
 * hw_core gain and detector, the drawn leaf
-.subckt hw_core VDD VSS INP INN NB VB PRE T1P T1N T2P T2N ENV
+.subckt hw_core VDD VSS EN INP INN NB VB PRE T1P T1N T2P T2N ENV
 xgain VDD VSS INP INN NB VB PRE T1P T1N T2P T2N hw_gain
-xdet VDD VSS INP INN T1P T1N T2P T2N NB PRE ENV hw_det
+xdet VDD VSS EN INP INN T1P T1N T2P T2N NB PRE ENV hw_det
 .ends hw_core

@@ -1,5 +1,5 @@
 * hw_det successive full-wave envelope detector
-.subckt hw_det VDD VSS INP INN T1P T1N T2P T2N NB PRE ENV
+.subckt hw_det VDD VSS EN INP INN T1P T1N T2P T2N NB PRE ENV
 
 * T0 follower pair on the tank, common source holds the larger side's peak
 * The burst margin's distance table at tt puts 6 % of |g|^2 on the detector, 1 % on the T2 sink.
@@ -30,8 +30,8 @@ XCH2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRS0 S0 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=813
 XRS1 S1 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=813
 XRS2 S2 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
-* filter, 1.2 Mohm in parallel with 4 pF gives about 5 us
-XCF ENV VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* filter, 1.2 Mohm in parallel with 8 pF gives about 10 us, which holds the 250 kHz ripple near 3 mV at ff_hot
+XCF ENV VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * precharge shorts across the summing resistors, minimum size to keep their charge off ENV
 XMS0 S0 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,18 +39,14 @@ XMS1 S1 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XMS2 S2 PRE ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down clamp, so every frame starts from held nodes at VSS
-* PDN is held high by the off pfet's leakage while NB is at VSS, and one NB unit pulls it low once the reference runs.
-XMDN PDN NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDP PDN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The clamp gates swing rail to rail from EN, because a ratioed gate left at 0.1 V
+* leaks enough at ff_hot to pull the high-impedance nodes off their bias.
+XMIN PDN EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMIP PDN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMZ0 S0 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ1 S1 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMZ2 S2 PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMZE ENV PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* L=1 on ENV, which sits behind 1.2 Mohm
+XMZE ENV PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-Cw1 S0 VSS 5f
-Cw2 S1 VSS 5f
-Cw3 S2 VSS 5f
-Cw4 ENV VSS 10f
-Cw5 PDN VSS 5f
 .ends hw_det

@@ -1,19 +1,31 @@
 * hw_pre precharge, ready and fast-acquire timing
-.subckt hw_pre VDD VSS EN NB DOUT PRE FAST RDY
+.subckt hw_pre VDD VSS EN NB DOUT PRE PRET PTIE FAST RDY
 
 * precharge timer, held at VDD while EN is low
 XMPE TP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* one NB unit discharges 8 pF, so PRE ends about 70 us after the reference runs, once VB (released after 18 us) and ENV have settled
+* one NB unit discharges 7 pF, so PRE ends about 47 us after the reference runs, once ENV is within 1 mV
 XMPS TP NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
-* PRE and RDY from the timer, first inverter long to limit crowbar current on the slow ramp
+* PRE from the timer, first inverter long to limit crowbar current on the slow ramp
 XI1N TPB TP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI1P TPB TP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2N PRE TPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI3N RDY PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI3P RDY PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* PRET timer, held at VDD until PRE ends, then one NB unit discharges 0.5 pF in about 5 us
+* The pull-up fights the sink while PRE is high, 100 nA for that phase only.
+XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMQS TQ NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCQ TQ VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XI7N TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI7P TQB TQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI8N PRET TQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI8P PRET TQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* RDY follows PRET
+XI3N RDY PRET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P RDY PRET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * idle timer, runs while DOUT is low and re-arms FAST after about 0.85 ms of silence
 XI4N DOUTB DOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,10 +51,10 @@ XS4N SP TPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XS3P SET SETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS4P SET TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* window timer, discharged while FAST is high
+* window timer, discharged while the latch is set
 * weak precharge, so TF climbs over several microseconds and does not kick NB through the sink stack
-XMFU TF FAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMFS TF FAST TFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFU TF FL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFS TF FL TFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFD TFS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XI6N DONE TF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -58,15 +70,34 @@ XR2P RSTB DONE RP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XR3N RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR3P RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* FAST latch, two NOR2 gates, reset wins
-XL1N FASTB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XL2N FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* window latch, two NOR2 gates, reset wins
+XL1N FLB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2N FLB FL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL1P LP1 SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL2P FASTB FAST LP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL3N FAST RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL4N FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XL2P FLB FL LP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL3N FL RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL4N FL FLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL3P LP2 RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL4P FAST FASTB LP2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL4P FL FLB LP2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* FAST while the window is open or the idle timer is armed
+* After a strong frame THR sits far above the idle ENV, and the 3 mV frame that follows
+* can only trip once THR has come down, so the short time constant runs through the idle.
+XFN1 FASTB FL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFN2 FASTB ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP1 FP1 FL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XFP2 FASTB ARMED FP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XFN3 FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP3 FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* PTIE ties the peak hold to ENV during PRET and while armed, so a weak frame after a strong one
+* is not blocked by the peak of the strong one
+XTN1 PTIEB PRET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTN2 PTIEB ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP1 TP1 PRET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTP2 PTIEB ARMED TP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XTN3 PTIE PTIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP3 PTIE PTIEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * estimated wire loads
 Cw1 TPB VSS 5f
@@ -77,6 +108,12 @@ Cw5 SET VSS 5f
 Cw6 DONE VSS 5f
 Cw7 RST VSS 5f
 Cw8 FAST VSS 10f
-Cw9 FASTB VSS 5f
+Cw9 FL VSS 5f
+Cw11 FLB VSS 5f
+Cw12 FASTB VSS 5f
+Cw13 TQB VSS 5f
+Cw14 PRET VSS 10f
+Cw15 PTIE VSS 10f
+Cw16 PTIEB VSS 5f
 Cw10 ENB VSS 5f
 .ends hw_pre

@@ -184,3 +184,120 @@ specification, the locked limits and the plan alone.
        half-bits after the rising edge before it, and every sync restarts
        the decoding
      - decoder testbench groups with gaps of 0.4 to 0.9 ms
+
+The first circuit's netlists and the waveforms of its last whole sign-off
+run were then read, and a fresh reviewer checked the revised plan against
+them. Rows 19 to 27 are those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - At 300 mV ENV falls in a slow straight line through a carrier-off
+       half-bit and THR, the mean, sits 90 mV below its top, so DOUT is low
+       for about 25 us and the decoder drops the run.
+     - breaks overload_300mv at every corner
+     - peak path in hw_slicer: DOUT also needs ENV above PK - delta, with PK
+       the held peak of a follower copy of ENV
+     - chain at 300 mV at every corner, shortest_run_us; the three leading
+       pair rows at 300 mV
+   * - 20
+     - At ff_hot with no carrier THR rests 10.3 mV below ENV, because the
+       power-down clamps' gate sits at 0.11 V and the clamps leak into
+       40 Mohm.
+     - breaks ready_time at ff_hot, threatens idle false toggles
+     - clamp gates from a local inverter of EN, clamps on THR, ENV and PK at
+       L = 1
+     - idle_margin_mv in the chain and burst at every corner; startup at
+       ff_hot
+   * - 21
+     - The startup bench's second run lasts 2 ms, so a slow t_settle leaves
+       no room for the stream edges and the row reads no value.
+     - hides the real ready_time figure
+     - the second run lasts until 1.3 ms after t_settle
+     - startup bench
+   * - 22
+     - At ss_cold ENV and THR leave PRE 3.5 mV low, because the PRE boost leg
+       holds VB off its listening value, and THR then settles only at 323 us.
+     - breaks ready_time at ss_cold
+     - VB and VCM from source followers with no boost; PRET keeps THR and PK
+       tied after PRE
+     - startup bench at every corner
+   * - 23
+     - Tails copied with m share one mismatch draw, so Monte Carlo and the
+       distance analysis see one unit's mismatch on the whole tail.
+     - distorts mismatch_burst and the distance table
+     - every tail is separate instances
+     - burst samples, distance table
+   * - 24
+     - The chain margin read ENV - THR at each DOUT edge, which jumps by
+       millivolts between nearly equal runs, so its distance is no distance.
+     - no valid distance on the main figure
+     - each comparator's trip is the mean of its input difference over its
+       own edges in the judged frame, and each run is judged by the AND of
+       both paths
+     - distance table of the chain margin (listed while not run)
+   * - 25
+     - At ff_hot ENV leaves PRE 7 mV high, and with THR's 25 pF on the
+       summing network it is still 4 mV high 19 us later; PK could only
+       droop from there.
+     - breaks ready_time at ff_hot
+     - ENV leaves PRE within 1 mV at every corner (no boost), and PK is tied
+       to EA during PRET
+     - startup bench at every corner
+   * - 26
+     - The clamp explains only a quarter of THR's rest offset at ff_hot.
+     - breaks ready_time at ff_hot
+     - as row 20; the rest offset is now 0.13 mV
+     - startup at ff_hot, idle_margin_mv
+   * - 27
+     - After a 300 mV frame PK and THR sit far above the idle ENV, and FAST
+       opens only at a DOUT rise that PK blocks, so a 3 mV frame 1 ms later
+       gets no bits.
+     - breaks a weak frame after a strong one
+     - while the idle timer is armed, PK is tied to EA and FAST keeps THR at
+       tau_t/4
+     - chain_recover row (3 mV frame 2.5 ms after a 300 mV frame)
+
+The revision that answered rows 19 to 27 (VB and VCM followers, PRE then
+PRET, the peak path, PK tied and FAST held while armed) was reviewed again in
+the same way, by one fresh reviewer with a behavioural model and single-device
+runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A 3 mV frame that follows a 300 mV frame after a short gap meets THR
+       still far above the idle ENV, because THR only relaxes at tau_t/4 once
+       the idle timer is armed. The review's model loses the sync for gaps up
+       to about 0.8 ms at ss_cold and 0.1 ms at tt.
+     - threatens a weak frame after a strong one
+     - open: a reset of THR and PK at the re-arm without sharing charge with
+       ENV; the recovery time that holds is stated instead
+     - chain_recover (2.5 ms gap) at every corner; a gap sweep is listed
+   * - 29
+     - The plan named no port for PTIE, and PTIE cannot share PRET, which
+       holds DOUT low.
+     - would make the receiver deaf after its first silence
+     - PTIE is a port of hw_pre and hw_slicer
+     - every chain row after a silence (chain_second, chain_recover)
+   * - 30
+     - ready_time at ss_cold has about 13 us of margin, and the PRE timer's
+       NB unit moves it by about 5 % per sigma.
+     - threatens ready_time on silicon
+     - open: PRE is kept at 7 pF so that ENV leaves PRE within 1 mV; the
+       startup bench with mismatch samples is listed
+     - startup bench at every corner

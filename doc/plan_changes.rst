@@ -32,10 +32,12 @@ Gain and detector
   hold on 2 pF, and run at 12.5 nA/um in every tap (the T2 pair is half as
   wide at half the sink current), so ENV does not move when PRE releases the
   summing shorts.
-- hw_det and hw_slicer each contain a power-down clamp. A node held high by
-  an off pfet's leakage and pulled low by one NB unit gates small NMOS
-  switches that hold the follower sources, ENV and THR at VSS while NB is at
-  VSS. No port changes.
+- hw_det and hw_slicer each contain a power-down clamp whose gates come from
+  a local inverter of EN, so hw_det, hw_core and hw_slicer have an EN port.
+  The clamps on ENV, THR and the peak hold are 0.42/1 against leakage at
+  ff_hot.
+- The filter capacitor is 8 pF (about 10 us) instead of 4 pF (5 us), so
+  that the ripple at 250 kHz stays near 3 mV at ff_hot.
 
 Slicer
 ------
@@ -45,6 +47,18 @@ Slicer
   hysteresis current is switched in while DOUT is low. The plan's
   cross-coupled loads would need a ratio of about 1.02 for 5 mV in weak
   inversion, below the loads' own mismatch.
+- The peak path compares EA, a follower copy of ENV, with PK, its peak held
+  on 20 pF. Both followers sit behind one low-Vt PMOS level shifter and run
+  at 2.6 nA, so PK droops by about 0.13 mV/us instead of decaying with
+  tau_p = 2 ms, and closes on a new peak with about 0.26 ms. Delta is about
+  20 mV at tt, 22 mV at ss_cold and 15 mV at ff_hot, from a reference
+  current against a pair in moderate inversion, so it does not track
+  absolute temperature as the plan asked.
+- Each comparator switches its own hysteresis current, and DOUT is the NOR
+  of both comparators' low outputs and PRET.
+- While the idle timer is armed, PK is tied to EA and FAST keeps THR at
+  tau_t/4, instead of tying both to ENV for a few microseconds at the
+  re-arm, so no charge is switched onto ENV.
 - tau_t is 1 ms (40 Mohm into 25 pF) instead of 0.5 ms, because DOUT must stay
   high through a 500 us carrier run (the sync's on-run merged with a leading
   0), and the threshold resistors stay above 10 Mohm so that they do not load
@@ -53,12 +67,13 @@ Slicer
 Reference and precharge
 -----------------------
 
-- hw_ref holds VB and VCM at VSS for about 8 us after its loop starts,
-  because the start-up kick briefly lifted them to 1.7 V. PB (the PRE boost
-  gate) is held at VDD in power-down, the start-up injector is 0.42/8, and VB
-  and VCM each carry 2 pF to VSS.
-- PRE lasts about 70 us at tt (the plan had about 40 us), so that VB and ENV
-  have settled when THR is released.
+- hw_ref drives VB and VCM from NMOS source followers whose replica diode
+  sits in each listening leg, and has no PRE boost and no PRE input. It
+  holds VB, VCM and the follower gates at VSS for about 8 us after its loop
+  starts, because the start-up kick briefly lifted them to 1.7 V. The
+  start-up injector is 0.42/8, and VB and VCM each carry 2 pF to VSS.
+- PRE ends about 60 us after enable at tt and PRET about 5 us later, so
+  that ENV has settled within 1 mV when THR is released.
 - FAST opens at enable as well as at the first DOUT rise after about 1 ms of
   DOUT low, so that THR reaches its idle level quickly after PRE and every
   frame after a silence gets fast acquisition. The window lasts about 1 ms.

@@ -1,0 +1,43 @@
+* chain body: supply, tank, receiver, clock and decoder, included by every chain deck
+* tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
+* "timestep too small" on the tank's source branch at default settings
+.options reltol=3e-4 rshunt=1e14
+* start the power-down operating point with ENV at VSS, where its clamp holds it, because
+* res_xhigh_po's body source also admits a false solution of the summing network there
+.nodeset v(xrx.env)=0
+
+* supply and enable with a real edge
+vdd vdd 0 {vdd}
+ven ens 0 pwl(0 0 10u 0 10.1u {vdd})
+ren ens en 2k
+cen en 0 20f
+
+* carrier: the judged frame (mod) and an optional earlier frame (modf) at its own amplitude
+bemf emf 0 v = sin(2*3.14159265*125e3*time)*({emf}*v(mod) + {emf_first}*v(modf))
+
+xtank inp inn vcm emf hw_tank
+xrx vdd 0 en inp inn vcm dout rdy hw_rx
+
+* 32.768 kHz clock and reset through real source impedances
+vclk clks 0 pulse(0 {vdd} 7u 20n 20n 15.239u 30.518u)
+rclk clks clk 1k
+cclk clk 0 20f
+vrst rsts 0 pwl(0 0 20u 0 20.1u {vdd})
+rrst rsts rst_n 1k
+crst rst_n 0 20f
+
+* decoder logic in d_cosim
+ain [dout rdy rst_n clk] [dout_d rdy_d rst_n_d clk_d] to_logic
+adecoder [dout_d rdy_d rst_n_d clk_d] [synced_d valid_d bit_d] decoder
+aout [synced_d valid_d bit_d] [synced valid bit] from_logic
+.model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10n fall_delay=10n)
+.model decoder d_cosim(simulation="$ROOT/build/cosim/hw_logic_cosim.so" delay=10n)
+.model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=10n t_fall=10n)
+
+.control
+set num_threads=1
+save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+tran 0.5u $&tstop 0 0.5u
+let vtank = v(inp) - v(inn)
+wrdata chain.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+.endc
