@@ -13,6 +13,7 @@ all: cosim
 include rtl/logic.mk
 include wcd/wcd.mk
 include layout/layout.mk
+include sweeps/crossings.mk
 
 # Run the main job: one frame at 3 mV through the chain at tt
 chain: cosim layout

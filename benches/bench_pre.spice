@@ -5,9 +5,10 @@ vddp vddp 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 ib vdd nb pwl(0 0 10u 0 11u 100n)
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* DOUT: a burst at 200 us, 0.6 ms of silence, a rise at 1.2 ms, 1.2 ms of silence, a rise at 2.5 ms
+* DOUT: a burst at 200 us, 0.6 ms of silence, a rise at 1.2 ms, 2 ms of silence, a rise at 3.3 ms
+* The idle timer scales with NB and the MIM corner, so the long silence leaves room at every corner.
 vd dsrc 0 pwl(0 0 200u 0 200.1u {vdd} 325u {vdd} 325.1u 0 450u 0 450.1u {vdd} 575u {vdd} 575.1u 0 1.2m 0 1.2001m {vdd} 1.325m {vdd} 1.3251m 0
-+ 2.5m 0 2.5001m {vdd} 2.625m {vdd} 2.6251m 0)
++ 3.3m 0 3.3001m {vdd} 3.425m {vdd} 3.4251m 0)
 rd dsrc dout 1k
 xp vddp 0 en nb dout pre pret ptie fast rdy hw_pre
 * slicer and logic inputs as loads
@@ -20,7 +21,7 @@ crdy rdy 0 10f
 .control
 set num_threads=1
 save v(pre) v(pret) v(ptie) v(fast) v(xp.fl) v(xp.armed) i(vddp)
-tran 0.5u 4.5m
+tran 0.5u 6m
 meas tran t_pre find time when v(pre)=0.9 fall=1
 meas tran t_pret find time when v(pret)=0.9 fall=1
 meas tran t_ptie find time when v(ptie)=0.9 fall=1
@@ -29,7 +30,7 @@ meas tran t_armed find time when v(xp.armed)=0.9 rise=1
 meas tran t_window2 find time when v(xp.fl)=0.9 rise=2
 meas tran t_window2_off find time when v(xp.fl)=0.9 fall=2
 meas tran t_fast_off find time when v(fast)=0.9 fall=1
-meas tran idd avg i(vddp) from=4.4m to=4.5m
+meas tran idd avg i(vddp) from=5.9m to=6m
 let pre_us = (t_pre - 1u)*1e6
 let pret_us = (t_pret - 1u)*1e6
 let ptie_off_us = t_ptie*1e6

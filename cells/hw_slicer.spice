@@ -101,11 +101,11 @@ XQD QB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=9 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XQH1 QH1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQH2 QH PB QH1 VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQHS QA POK QH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* low-Vt loads and mirrors, so the pair keeps its drain headroom at the idle ENV of ff_hot
-XQ3 QA QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ4 QB QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ7 Q9 QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XQ8 OP QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-Vt 8/6 loads and mirrors, so the pair keeps its drain headroom at the idle ENV of ff_hot
+XQ3 QA QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ4 QB QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ7 Q9 QA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ8 OP QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ9 Q9 Q9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ10 OP Q9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the same for the peak path, which also keeps both output inverters off the mid rail in power-down

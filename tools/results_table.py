@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """README results
 
-Copies the table of rows that the last `signoff run` wrote into README.md,
-between the results markers, with the commit that was measured.
+Copies the tables of rows that the last `signoff run` of each configuration
+wrote into README.md, between the results markers, with the commit that was
+measured.
 """
 import argparse
 import pathlib
@@ -14,24 +15,34 @@ BEGIN = "<!-- results: written by tools/results_table.py -->"
 END = "<!-- end of results -->"
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--table", default=str(ROOT / "build/signoff/homingwake/spec/table.md"))
-    parser.add_argument("--readme", default=str(ROOT / "README.md"))
-    parser.add_argument("--commit", help="commit that the run measured (default: HEAD)")
-    args = parser.parse_args()
-
-    table = pathlib.Path(args.table)
+def table_rows(path):
+    table = pathlib.Path(path)
     if not table.is_file():
         sys.exit(f"no table at {table}; run signoff first")
     rows = [line for line in table.read_text().splitlines() if line.startswith("|")]
     if len(rows) < 3:
         sys.exit(f"{table} holds no rows")
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--table", default=str(ROOT / "build/signoff/homingwake/spec/table.md"))
+    parser.add_argument("--core-table", default=str(ROOT / "build/signoff/core/spec/table.md"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--commit", help="commit that the run measured (default: HEAD)")
+    args = parser.parse_args()
+
+    rows, core_rows = table_rows(args.table), table_rows(args.core_table)
     commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                            capture_output=True, text=True, check=True).stdout.strip()
     block = [BEGIN,
-             f"Run: `signoff run signoff/homingwake.toml` on commit {commit}. Every figure is from the "
-             "schematic (transistors, estimated wire loads, no layout).", ""] + rows + [END]
+             f"Run: `signoff run signoff/homingwake.toml` on commit {commit}. hw_core (the gain stages and "
+             "the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are "
+             "schematics with estimated wire loads. The table's word \"schematic\" is signoff's for that mix.",
+             ""] + rows + ["",
+             f"Run: `signoff run signoff/core.toml` on commit {commit}, hw_core extracted between the "
+             "schematics of the other blocks.", ""] + core_rows + [END]
 
     readme = pathlib.Path(args.readme)
     text = readme.read_text()
