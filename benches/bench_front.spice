@@ -19,7 +19,7 @@ vpre pre 0 pwl(0 {vdd} 50u {vdd} 51u 0)
 bcar emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 1 : 0)
 
 xtank inp inn vcm emf hw_tank
-xcore vdd 0 vdd inp inn nb vb pre t1p t1n t2p t2n env hw_core
+xcore vdd 0 vdd inp inn nb vb pre pre t1p t1n t2p t2n env hw_core
 * the slicer as the detector's load
 vfast fast 0 0
 vptie ptie 0 {vdd}

@@ -1,4 +1,4 @@
-chain_lead01: one frame whose payload starts with the bits 01
+chain_lead01: one frame of four payload bits that start with the bits 01
 .include $ROOT/benches/tank.spice
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
@@ -7,12 +7,12 @@ chain_lead01: one frame whose payload starts with the bits 01
 * short runs can ring above that, and vtank_mv prints what arrived in the longest one
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {0*1e-3/20*1.19}
-.csparam tstop = 4.2m
+.csparam tstop = 3.3m
 
-* frame 0x74 from 300 us, the payload of the main frame with the leading pair 01
+* frame 0x7 of four bits from 300 us; the bits after the leading pair only end the frame
 vmodf modf 0 0
-* envelope line typed out by benches/frame.py 0x74 --start 300e-6
-vmod mod 0 pwl(0 0 299.5u 0 300.5u 1 424.5u 1 425.5u 0 674.5u 0 675.5u 1 924.5u 1 925.5u 0 1174.5u 0 1175.5u 1 1299.5u 1 1300.5u 0 1674.5u 0 1675.5u 1 2174.5u 1 2175.5u 0 2424.5u 0 2425.5u 1 2549.5u 1 2550.5u 0 2674.5u 0 2675.5u 1 2799.5u 1 2800.5u 0 2924.5u 0 2925.5u 1 3174.5u 1 3175.5u 0 3424.5u 0 3425.5u 1 3674.5u 1 3675.5u 0 3799.5u 0 3800.5u 1 3924.5u 1 3925.5u 0)
+* envelope line typed out by benches/frame.py 0x7 --bits 4 --start 300e-6
+vmod mod 0 pwl(0 0 299.5u 0 300.5u 1 424.5u 1 425.5u 0 674.5u 0 675.5u 1 924.5u 1 925.5u 0 1174.5u 0 1175.5u 1 1299.5u 1 1300.5u 0 1674.5u 0 1675.5u 1 2174.5u 1 2175.5u 0 2424.5u 0 2425.5u 1 2549.5u 1 2550.5u 0 2674.5u 0 2675.5u 1 2799.5u 1 2800.5u 0 2924.5u 0 2925.5u 1 3049.5u 1 3050.5u 0)
 
 .include $ROOT/benches/chain_body.spice
 .end

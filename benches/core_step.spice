@@ -25,7 +25,7 @@ bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > t_on ? 1 : 0)
 * the blocks of hw_rx, with the drawn core in place of its schematic
 xtank inp inn vcm emf hw_tank
 xref vdd 0 en nb vb vcm hw_ref
-xcore vdd 0 en inp inn nb vb pre t1p t1n t2p t2n env hw_core
+xcore vdd 0 en inp inn nb vb pre pret t1p t1n t2p t2n env hw_core
 xslicer vdd 0 en env nb pret ptie fast dout hw_slicer
 xpre vdd 0 en nb dout pre pret ptie fast rdy hw_pre
 cdout dout 0 5f

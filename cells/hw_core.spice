@@ -1,5 +1,6 @@
 * hw_core gain and detector, the drawn leaf
-.subckt hw_core VDD VSS EN INP INN NB VB PRE T1P T1N T2P T2N ENV
+.subckt hw_core VDD VSS EN INP INN NB VB PRE PRET T1P T1N T2P T2N ENV
 xgain VDD VSS INP INN NB VB PRE T1P T1N T2P T2N hw_gain
-xdet VDD VSS EN INP INN T1P T1N T2P T2N NB PRE ENV hw_det
+* the summing shorts stay on through PRET, so ENV keeps a low impedance while THR is tied to it
+xdet VDD VSS EN INP INN T1P T1N T2P T2N NB PRET ENV hw_det
 .ends hw_core

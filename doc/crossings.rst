@@ -16,8 +16,7 @@ that.
 Running the sweep
 -----------------
 
-You run the sweep with ``make crossings``, or with
-``make -f Makefile -f sweeps/crossings.mk crossings`` where the Makefile does not include it. It draws hw_core, runs the five benches
+You run the sweep with ``make crossings``. It draws hw_core, runs the five benches
 one after another on three cores, and rewrites the tables under Results with
 ``tools/crossings_table.py``. A whole sweep takes about 2.5 minutes.
 

@@ -12,7 +12,8 @@ and rise to 145 nA at ff_hot, and every tail in the chain scales with it.
 
 The block also provides two bias voltages at about VGS + 0.25 V. VB biases the
 AC-coupled inputs of the second stage and the detector, and VCM biases the centre
-tap of the coil. When PRE is high, a boost of 5 µA is switched into each of them.
+tap of the coil. Each comes from an NMOS source follower, so both charge their
+loads without a precharge boost.
 
 Ports
 -----
@@ -23,7 +24,6 @@ Port   Direction Function
 VDD    supply    1.62 V to 1.98 V
 VSS    supply    ground and substrate
 EN     input     1.8 V logic, high to run, low for power-down
-PRE    input     1.8 V logic, high during precharge after enable
 NB     output    gate and drain of the 4/2 NMOS diode that carries the unit
 VB     output    coupling bias, VGS + 0.26 V at tt
 VCM    output    centre-tap bias, identical to VB
@@ -49,17 +49,16 @@ Inside the block every ratio is built from repeated units for this reason.
 VB and VCM legs
 ---------------
 
-Each leg feeds two PMOS units (200 nA) into eight resistor units and a 4/1 diode.
-The diode has the current density of the gain stages' 20/1 input devices at
-1 µA, so the legs track their VGS over process and temperature. The resistor
-drop is PTAT, which gives 0.20 V at −40 C and 0.33 V at 105 C.
-
-While PRE is high, each leg gets a parallel leg that is 25 times stronger: five
-20/4 PMOS sources on their own gate node PB, a 158.5 µm resistor and 25 copies of
-the 4/1 diode, switched at the foot. PB is fed with 1 µA from a PG unit through
-self-cascoded 4/2 mirrors (0.84/16 upper devices), so that the boost ratio does not depend on drain
-voltage and switching the boost never touches the loop. The boost moves VB by
-less than 5 mV at every corner.
+Each leg feeds two PMOS units (200 nA) into a stack of three parts: a
+diode-connected nfet_01v8_lvt 4/1, eight resistor units and a 4/1 diode. The
+4/1 diode has the current density of the gain stages' 40/1 input devices at
+1 µA, so the legs track their VGS over process and temperature, and the
+resistor drop is PTAT. The top of the stack (VBI, VCI) drives an
+nfet_01v8_lvt 4/1 source follower sunk by two NB units, whose source is VB
+(VCM). The follower and the diode at the top of the stack carry the same
+current density at the same source voltage, so VB equals the node between
+that diode and the resistors. The output resistance is about 170 kΩ instead
+of the bare leg's 1.5 MΩ.
 
 Start-up and power-down
 -----------------------
@@ -76,8 +75,9 @@ loop does not start at ss_cold.
 The loop overshoots briefly while it starts. To keep that from reaching the
 coupling, hold and threshold nodes, VB and VCM are held at VSS until the node
 STRT (precharged while EN is low, then discharged by one NB unit into 2 pF)
-falls, about 8 us after the loop starts. PB is held at VDD in power-down, and
-VB and VCM each carry 2 pF to VSS against kicks from the rest of the chain.
+falls, about 8 us after the loop starts. The follower gates VBI and VCI are
+held with them, and VB and VCM each carry 2 pF to VSS against kicks from the
+rest of the chain.
 
 Note that the block does not restart by itself if the loop is lost while EN
 stays high, for example after a deep supply dip. Toggle EN to restart it.
@@ -90,21 +90,23 @@ the same point gives 0.323 at tt against 0.325 from the formula.
 Results
 -------
 
-Schematic with wire loads, from ``signoff sim`` on benches/bench_ref.spice and
-benches/refstart.spice at the commit that resized the PG units to 4/8.
+Schematic with wire loads, from ngspice runs of benches/bench_ref.spice and
+benches/refstart.spice at the three corners, on the commit that added the
+followers. vb_early_mv is VB 40 µs after enable against its listening value,
+with the four coupling nodes charged through their 5 MΩ Rb, because the bench
+has no PRE switches.
 
 ================================= ======== ======== ========
 Figure                            tt       ss_cold  ff_hot
 ================================= ======== ======== ========
 4/2 copy at 1.8 V, i_ref_ua       0.122    0.084    0.174
 80/2 tail at 1.8 V, i_tail_ua     2.85     2.15     3.80
-v_vb (V)                          0.772    0.771    0.785
-vb_vcm_mv                         0.00     −0.04    0.00
-Listening current, i_total_ua     0.80     0.55     1.15
-Precharge current, i_pre_ua       11.8     8.0      17.1
-VB shift during PRE, vb_pre_mv    −0.5     −5.9     4.9
-Power-down current, i_pd_na       0.11     0.05     4.1
-Start-up, t_start_us              7.7      9.4      6.5
+v_vb (V)                          0.775    0.771    0.792
+vb_vcm_mv                         0.00     0.00     0.00
+Listening current, i_total_ua     1.11     0.77     1.61
+vb_early_mv                       −11.9    −21.7    −4.3
+Power-down current, i_pd_na       0.06     0.03     4.0
+Start-up, t_start_us              7.5      9.1      6.3
 loop_gain                         0.327    0.334    0.320
 ================================= ======== ======== ========
 
@@ -114,12 +116,7 @@ at every corner (figure cpl_mv), so no false operating point was seen there.
 Known limitations
 -----------------
 
-- Both edges of PRE disturb the outputs briefly. At the rising edge the foot
-  switches close before PB has fallen, so VB and VCM dip for a few µs. At the
-  falling edge of PRE in the whole receiver at tt, VB and ENV are back within
-  2 mV of their listening values about 4 µs later.
-- VB during PRE differs from VB while listening by −5.9 mV at ss_cold and
-  4.9 mV at ff_hot, and ENV steps by about that much when PRE ends.
+- The followers add 0.4 µA to the listening current.
 - VB and VCM match only as well as their devices do. No mismatch run has been
   made on this block.
 - The unit current is not exactly UT·ln(K)/R_ref. The product I·R_ref is

@@ -60,11 +60,12 @@ INP    stage 1 and T0 follower gates
 INN    stage 1 and T0 follower gates
 NB     tail and sink gates
 VB     bias resistors and the T1 and T2 precharge switches
-PRE    precharge switch gates
-T1P    CC1P bottom plate, RB1P, stage 2 and T1 follower gates
-T1N    CC1N bottom plate, RB1N, stage 2 and T1 follower gates
-T2P    CC2P bottom plate, RB2P, T2 follower gates
-T2N    CC2N bottom plate, RB2N, T2 follower gates
+PRE    gates of the coupling-node precharge switches
+PRET   gates of the summing-resistor shorts, held through PRET
+T1P    CC1P top plate, RB1P, stage 2 and T1 follower gates
+T1N    CC1N top plate, RB1N, stage 2 and T1 follower gates
+T2P    CC2P top plate, RB2P, T2 follower gates
+T2N    CC2N top plate, RB2N, T2 follower gates
 ENV    summing resistors, CF top plate, precharge shorts, ENV clamp
 ====== =========================================================
 
@@ -152,22 +153,23 @@ the LVS and both DRC decks take about 10 s together.
 Results
 -------
 
-These figures come from the extracted core, with capacitance only.
+These figures come from the extracted core, with capacitance only, in
+``signoff run signoff/core.toml`` on the commit that moved the summing shorts
+to PRET.
 
 ========= =========== =========== ============
 Corner    env_step_mv vtank_mv    Row (min 40)
 ========= =========== =========== ============
-tt        49.6        3.01        met
-ss_cold   41.4        3.00        met
-ff_hot    53.7        3.01        met
+tt        50.3        3.01        met
+ss_cold   41.9        3.01        met
+ff_hot    54.5        3.01        met
 ========= =========== =========== ============
 
-The schematic, with its estimated wire loads taken out, gives 51.9 mV,
-43.4 mV and 56.1 mV at the same corners, so the layout costs about 5 % of the
-step. The extracted netlist holds 30 fF to 40 fF from each of T1P, T1N, T2P
-and T2N to VSS. These high-impedance nodes carry the coupling capacitors'
-bottom plates (met3) and the bias resistors, and each coupling capacitor
-forms a divider with that capacitance.
+The extracted netlist holds 30 fF to 40 fF from each of T1P, T1N, T2P and T2N
+to VSS, and each coupling capacitor forms a divider with it. The coupling
+node therefore sits on the capacitor's top plate, whose parasitic is the
+smaller, and the stage output on the bottom plate. With the plates the other
+way round the step at ss_cold was 41.4 mV.
 
 Magic also extracts wiring capacitance between the two plates of every MIM
 array, about 0.4 fF per µm of unit edge. That adds about 100 fF across each

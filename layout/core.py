@@ -38,7 +38,7 @@ LAYERS = {
     "met4": (71, 20), "capm": (89, 44),
 }
 LABEL = (69, 5)
-PORTS = "VDD VSS EN INP INN NB VB PRE T1P T1N T2P T2N ENV".split()
+PORTS = "VDD VSS EN INP INN NB VB PRE PRET T1P T1N T2P T2N ENV".split()
 GRID = 0.005
 # Channel tracks sit wide apart to keep the coupling nodes' wiring capacitance low.
 TRACK_PITCH = 2.0
@@ -462,8 +462,8 @@ class Core:
         rows = [
             (PRECHARGE_GAIN_W, "PRE", [PRECHARGE_GAIN_L] * 2, ["T2P", "VB", "T2N"]),
             *[(SINK[tap][0], "NB", [SINK[tap][1]], ["xdet/S" + tap, "VSS"]) for tap in "012"],
-            (PRECHARGE_SUM_W, "PRE", [PRECHARGE_SUM_L] * 2, ["xdet/S0", "ENV", "xdet/S1"]),
-            (PRECHARGE_SUM_W, "PRE", [PRECHARGE_SUM_L], ["ENV", "xdet/S2"]),
+            (PRECHARGE_SUM_W, "PRET", [PRECHARGE_SUM_L] * 2, ["xdet/S0", "ENV", "xdet/S1"]),
+            (PRECHARGE_SUM_W, "PRET", [PRECHARGE_SUM_L], ["ENV", "xdet/S2"]),
             (CLAMP_W, "xdet/PDN", [CLAMP_L] * 2, ["xdet/S0", "VSS", "xdet/S1"]),
             (CLAMP_W, "xdet/PDN", [CLAMP_L, CLAMP_ENV_L], ["xdet/S2", "VSS", "ENV"]),
             (INVERTER_N[0], "EN", [INVERTER_N[1]], ["xdet/PDN", "VSS"]),

@@ -42,8 +42,10 @@ on, a 0 as on then off.
 
 ## Results
 
-Every figure below comes from the schematic (transistors, no layout) in one
-`signoff run signoff/homingwake.toml`. Rows that are not met stand in
+Every figure below comes from one `signoff run` of each configuration. In
+signoff/homingwake.toml hw_core is its extracted layout (capacitance only)
+and the other blocks are schematics with estimated wire loads; signoff/core.toml
+judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
@@ -79,9 +81,10 @@ misses (doc/decoder.rst).
 ## Running it
 
 You need the sky130A kit under `PDK_ROOT`, ngspice with d_cosim, Verilator,
-Icarus Verilog, Python 3 with numpy and pytest, and the project's sign-off
-command `signoff`. signoff is the tool that judges every row of the
-specification. Only a run whose last line is SIGNOFF PASS is signed off.
+Icarus Verilog, Magic, netgen, KLayout, Python 3 with numpy, pytest and
+gdstk, and the project's sign-off command `signoff`. signoff is the tool that
+judges every row of the specification. Only a run whose last line is SIGNOFF
+PASS is signed off.
 
 Run the main job, one frame at 3 mV through the chain at the typical corner,
 which prints the figures and the recovered pattern:
@@ -89,17 +92,29 @@ which prints the figures and the recovered pattern:
     make chain
 
 Run the tests (the decoder testbench, the measurement and distance tests, and
-the whole sign-off run; `.ci/run` calls this):
+the whole sign-off run of both configurations; `.ci/run` calls this):
 
     make test
 
-Other targets: `make tables` sweeps the kit for the gm/ID and delay tables in
-tables/ (tools/gmid_sweep.py, read with tools/gmid_lookup.py), `make wcd` runs
-the worst-case-distance analysis of wcd/runs.txt, `make wcd-table` writes the
-committed table of distances, and `signoff sim signoff/homingwake.toml BENCH
---corner tt` runs one bench at one corner. The block benches (bench_front,
-bench_slicer, bench_pre, bench_ref) bring each block up loaded by its next
-stage.
+`make layout` draws hw_core into build/gds/hw_core.gds (layout/core.py), and
+`make layout-png` redraws doc/layout_core.png. `make tables` sweeps the kit
+for the gm/ID and delay tables in tables/ (tools/gmid_sweep.py, read with
+tools/gmid_lookup.py), `make wcd` runs the worst-case-distance analysis of
+wcd/runs.txt, `make wcd-table` writes the committed table of distances,
+`make crossings` runs the block benches at the range crossings into
+doc/crossings.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
+runs one bench at one corner. The block benches (bench_front, bench_slicer,
+bench_pre, bench_ref) bring each block up loaded by its next stage.
+
+## Recovery after a strong frame
+
+After a frame ends, the idle timer re-arms FAST about 1 ms after the last
+DOUT fall (1.07 ms at tt in bench_pre, schematic), and from then on THR relaxes
+with tau_t/4 and PK is tied to its follower copy of ENV. A 3 mV frame that
+starts 2.5 ms after the end of a 300 mV frame is recovered with all 8 bits at
+tt, ss_cold and ff_hot (chain_recover, extracted core). Shorter gaps are not
+verified on transistors, and a review model loses the sync for gaps up to
+about 0.8 ms at ss_cold.
 
 ## Documents
 
@@ -108,6 +123,8 @@ stage.
 | doc/decoder.rst | frame, decoder, ports and its testbench |
 | doc/wcd.rst | the worst-case-distance analysis and the resize it led to |
 | doc/hw_ref.rst | the current reference |
+| doc/layout.rst | the drawn core, its floorplan and matching |
+| doc/crossings.rst | the block benches at the range crossings |
 | doc/design_review.rst | the review cases of the plan and what covers each |
 | doc/plan_changes.rst | where the design departs from the reviewed plan |
 | doc/failures/ | one note per design failure met, with its cause and fix |
