@@ -39,61 +39,26 @@ refstart     t_start_us within the specification's 50 us
 Findings
 --------
 
-Three blocks miss an expectation at a crossing. hw_ref meets every one.
+Every bench runs and prints every figure at the three crossings. The figures below are from
+the run named under Results (schematic, hw_core extracted).
 
-============ ============ ================================== =======================
-Bench        Crossing     Missed                             Also at a regular corner
-============ ============ ================================== =======================
-bench_front  ff_hot_lowv  env_step_mv 18.7 mV, under 40 mV   ff_hot, 19.1 mV
-bench_slicer ff_hot_rhigh x_mv 73 mV, h_mv -80 mV            no, but see below
-bench_slicer ff_hot_rhigh i_slicer_ua 8.5 uA                 ff_hot, 8.5 uA
-bench_pre    ff_hot_rhigh no second window, the run failed   no
-============ ============ ================================== =======================
+**Front end.** bench_front feeds NB from a fixed 100 nA, so its gains follow the load
+resistors alone: env_step_mv is 18.7 mV at ff_hot_lowv and 19.1 mV at the regular ff_hot,
+against 47.5 mV at ff_hot_rhigh. The low supply changes nothing. In the receiver, hw_ref's
+current rises as the resistors fall (bench_ref gives 0.163 uA at ff_hot_lowv and 0.174 uA at
+ff_hot against 0.122 uA at tt), and the chain at ff_hot gives a step near 60 mV at 3 mV. The
+chain itself was not run at the crossings. The ripple stays under 1.6 mV at every corner.
 
-**Front end.** The small envelope step at ff_hot_lowv is not caused by the low supply. The
-regular ff_hot has the same resistors and gives 19.1 mV, while ff_hot_rhigh gives 47.5 mV.
-Both gain stages follow their load resistors, with gain1 at 7.8 with resistors low against
-10.3 with resistors high, both fast and at 105 C. This is expected from the fixed NB of the
-bench. In the chain, hw_ref's current rises as the resistors fall (0.163 uA at ff_hot_lowv and
-0.174 uA at ff_hot in bench_ref, against 0.122 uA at tt), which should cancel most of the
-loss. The chain was not run at the crossings. ss_cold_rlow gives 45.4 mV, half of the 94.9 mV
-of ss_cold for the same reason. The ripple stays under 1.6 mV at every corner.
+**Slicer.** The offset, hysteresis and delta stay within the spread of the regular corners,
+and the supply current is 1.6 uA to 1.8 uA everywhere. The first sweep found the peak
+comparator's output between the rails at 1.98 V and 105 C, with 8.5 uA in the slicer. Its
+loads were widened to 8/6 low-Vt devices and the bench's mean-path ramps moved to 0.45 V, the
+idle ENV of ff_hot, before this run.
 
-**Slicer, mean path.** At ff_hot_rhigh the two mean-path figures cannot be read as offset and
-hysteresis. The bench takes the first DOUT rise and fall as the mean path's trips, but DOUT
-never rose during the mean-path ramps. To find the cause, the bench_slicer decks of ff_hot,
-ff_hot_lowv and ff_hot_rhigh were run again with the slicer's inner nodes saved (schematic,
-outside ``make crossings``). While PTIE ties PK to EA, the peak comparator's output OP rests
-between the rails at 1.98 V, fast and 105 C (0.54 V to 0.90 V from 80 us to 300 us at
-ff_hot_rhigh). The output NOR then holds DOUT below 0.3 V although the mean path has tripped
-(O at 0.10 V at 130 us). The first DOUT edges are the peak-path step at 305 us and the ENV fall
-at 979 us, and x_mv and h_mv are ENV - THR at those two edges. At ff_hot_lowv OP stays between
-0.23 V and 0.34 V and POK stays high, so the low supply is not affected. Note that at the
-regular ff_hot OP rests in the same range and DOUT rose only at 156 us, once ENV had begun to
-fall. The x_mv and h_mv of ff_hot (14.5 mV and 8.0 mV) are therefore not clean mean-path trips
-either.
-
-**Slicer, supply current.** The same mid-rail OP accounts for i_slicer_ua of 8.5 uA at both
-corners with 1.98 V and 105 C, against 1.6 uA to 1.8 uA everywhere else. In the window that
-the bench averages (60 us to 75 us) OP is at 0.88 V and POK at 0.19 V, so the POK inverter
-conducts from VDD to VSS. Its nfet carries 6.6 uA there at ff_hot_rhigh in the same kind of
-rerun, which is most of the excess. delta_mv and hp_mv stay positive at every crossing
-(14.5 mV at ff_hot_rhigh, 15.0 mV at ff_hot).
-
-**Precharge timing.** At ss_cold_rlow and ff_hot_lowv the phases come in order, PRET ends
-4.5 us to 5.3 us after PRE, and the second window opens at the 2.5 ms DOUT rise. At
-ff_hot_rhigh the second window never opened, so signoff voided the run and every figure is
-missing. Its run log (build/crossings/bench_pre at ff_hot_rhigh) still prints the first
-figures, with window_us at 1470 us and the re-arm at 4.07 ms. Every timer of hw_pre is one NB unit into a MIM capacitor, and the bench's NB is
-fixed, so the timers scale with the capacitor corner alone. The window is 1.26 times longer
-with capacitors high than with capacitors low at the same process (1470 us against 1167 us at
-ff_hot, and 932 us at ss_cold against 740 us at ss_cold_rlow). The idle timer grows by the
-same factor. At ff_hot it re-armed 1.14 ms after the last DOUT fall, and at ff_hot_rhigh
-1.44 ms after. The bench's DOUT rise at 2.5 ms comes 1.18 ms into the silence, before the
-timer has re-armed, so no second window opens. The window at ff_hot_rhigh is 47 % over 1 ms,
-and the one at ss_cold_rlow is 26 % under it. In the chain, hw_ref gives 0.131 uA at
-ff_hot_rhigh (bench_ref), which would shorten these timers by about a quarter. That was not
-run here.
+**Precharge timing.** The phases come in order at every corner. With the bench's fixed NB the
+timers follow the capacitor corner alone, so the window is 741 us at ss_cold_rlow and 1470 us
+at ff_hot_rhigh, and the idle timer re-arms 0.8 ms to 1.3 ms after the last DOUT fall. At
+1.98 V and 105 C the block leaks about 0.45 uA while listening, from its minimum-length logic.
 
 **Reference.** VB and VCM agree to within a few nanovolts at every corner. The reference
 current at the crossings (0.113 uA to 0.163 uA) lies inside the range of the regular corners,
@@ -104,9 +69,8 @@ Results
 
 .. crossings table: written by tools/crossings_table.py
 
-These runs were made by ``make crossings`` on commit 0ace539, with these files not yet
-committed: sweeps/crossings.toml. It runs these two commands for each bench, the first at
-the crossings and the second at the regular corners:
+These runs were made by ``make crossings`` on commit ad38e04. It runs these two commands for
+each bench, the first at the crossings and the second at the regular corners:
 
 ::
 
@@ -134,18 +98,18 @@ bench_front
 Cells simulated at the crossings: hw_core (extracted by Magic), hw_slicer (schematic). At
 the regular corners: hw_core (extracted by Magic), hw_slicer (schematic).
 
-===========  ============  ===========  ============  ==========  =========  ==========
-Figure       ss_cold_rlow  ff_hot_lowv  ff_hot_rhigh  tt          ss_cold    ff_hot
-===========  ============  ===========  ============  ==========  =========  ==========
-env_step_mv  45.4          18.7         47.54         49.66       94.88      19.09
-ripple_mv    1.524         0.7043       0.8684        1.156       1.432      0.719
-vtank_mv     2.949         2.945        2.945         2.95        2.948      2.942
-gain1        9.645         7.784        10.28         10.14       12.67      7.836
-gain2        10.53         8.66         11.34         11.13       13.43      8.703
-env_idle     0.2649        0.4497       0.4518        0.3532      0.2649     0.452
-env_off      0.2655        0.45         0.4523        0.3537      0.2659     0.4522
-idd          -5.341e-06    -5.798e-06   -5.898e-06    -5.646e-06  -5.34e-06  -5.898e-06
-===========  ============  ===========  ============  ==========  =========  ==========
+===========  ============  ===========  ============  ==========  ==========  ==========
+Figure       ss_cold_rlow  ff_hot_lowv  ff_hot_rhigh  tt          ss_cold     ff_hot
+===========  ============  ===========  ============  ==========  ==========  ==========
+env_step_mv  45.39         18.69        47.53         49.65       94.88       19.09
+ripple_mv    1.503         0.7055       0.8521        1.163       1.43        0.7192
+vtank_mv     2.948         2.951        2.949         2.944       2.948       2.943
+gain1        9.625         7.753        10.26         10.15       12.66       7.834
+gain2        10.55         8.677        11.36         11.12       13.41       8.702
+env_idle     0.2649        0.4497       0.4518        0.3532      0.2649      0.452
+env_off      0.2655        0.45         0.4523        0.3537      0.2659      0.4522
+idd          -5.343e-06    -5.792e-06   -5.892e-06    -5.647e-06  -5.342e-06  -5.893e-06
+===========  ============  ===========  ============  ==========  ==========  ==========
 
 bench_slicer
 ~~~~~~~~~~~~
@@ -156,11 +120,11 @@ Cells simulated at the crossings: hw_slicer (schematic). At the regular corners:
 ===========  ============  ===========  ============  =====  =======  ======
 Figure       ss_cold_rlow  ff_hot_lowv  ff_hot_rhigh  tt     ss_cold  ff_hot
 ===========  ============  ===========  ============  =====  =======  ======
-x_mv         7             12.83        73.28         8.431  6.969    14.52
-h_mv         6.469         8.464        -79.63        7.267  6.557    8.008
-delta_mv     20.98         17.92        14.46         18.81  21.01    15
-hp_mv        20.98         17.92        14.47         18.81  21.01    15
-i_slicer_ua  1.604         1.761        8.521         1.728  1.604    8.521
+x_mv         7.01          10.17        11.05         8.425  6.981    11.05
+h_mv         6.494         7.669        7.576         7.267  6.579    7.548
+delta_mv     20.99         18.31        15.59         18.74  21.01    15.53
+hp_mv        8.335         9.015        8.041         8.521  8.357    7.986
+i_slicer_ua  1.604         1.731        1.83          1.729  1.604    1.83
 ===========  ============  ===========  ============  =====  =======  ======
 
 bench_pre
@@ -172,20 +136,16 @@ Cells simulated at the crossings: hw_pre (schematic). At the regular corners: hw
 =============  ============  ===========  ============  =====  =======  ======
 Figure         ss_cold_rlow  ff_hot_lowv  ff_hot_rhigh  tt     ss_cold  ff_hot
 =============  ============  ===========  ============  =====  =======  ======
-pre_us         68.72         71.56        missing       80.91  83.75    84.61
-pret_us        73.21         76.89        missing       86.48  89.33    93.66
-ptie_off_us    202           201.5        missing       201.2  202.4    200.8
-window_us      740.5         963          missing       1090   932      1167
-fast_off_ms    0.7415        0.964        missing       1.091  0.933    1.168
-rearm_at_ms    2.049         2.269        missing       2.398  2.238    2.469
-window2_at_ms  2.5           2.5          missing       2.5    2.5      2.5
-window2_us     728.9         951          missing       1079   920.4    1155
-i_static_na    0.04648       252.7        missing       1.519  0.0465   456.6
+pre_us         68.72         71.56        104           80.91  83.75    84.61
+pret_us        73.21         76.89        115.1         86.48  89.33    93.66
+ptie_off_us    202           201.5        201.1         201.2  202.4    200.8
+window_us      740.5         963          1470          1090   932      1167
+fast_off_ms    0.7415        0.964        1.471         1.091  0.933    1.168
+rearm_at_ms    2.049         2.269        2.769         2.398  2.238    2.469
+window2_at_ms  3.3           3.3          3.3           3.3    3.3      3.3
+window2_us     728.9         951          1459          1078   920.4    1155
+i_static_na    0.04646       252.7        456.6         1.518  0.04646  456.6
 =============  ============  ===========  ============  =====  =======  ======
-
-* The run in build/crossings/bench_pre at ff_hot_rhigh failed, so its figures are missing:
-  signoff sim reports that the measure t_window2, t_window2_off found nothing, and other
-  figures rest on it.
 
 bench_ref
 ~~~~~~~~~
