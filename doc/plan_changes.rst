@@ -72,8 +72,10 @@ Reference and precharge
   holds VB, VCM and the follower gates at VSS for about 8 us after its loop
   starts, because the start-up kick briefly lifted them to 1.7 V. The
   start-up injector is 0.42/8, and VB and VCM each carry 2 pF to VSS.
-- PRE ends about 60 us after enable at tt and PRET about 5 us later, so
-  that ENV has settled within 1 mV when THR is released.
+- PRE ends about 60 us after enable at tt and PRET about 5 us later. PRE
+  holds the coupling nodes, and PRET holds the summing shorts, THR, PK and
+  DOUT, so ENV keeps its low impedance until THR is released. hw_core
+  therefore has a PRET port beside PRE.
 - FAST opens at enable as well as at the first DOUT rise after about 1 ms of
   DOUT low, so that THR reaches its idle level quickly after PRE and every
   frame after a silence gets fast acquisition. The window lasts about 1 ms.
