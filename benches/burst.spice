@@ -3,12 +3,16 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.19 gives amp_mv in steady carrier with the pads and input gates detuning the tank (benches/tank_cal.spice);
-* short runs can ring above that, and vtank_mv prints what arrived in the longest one
-.param emf = {amp_mv*1e-3/20*1.19}
+* 1.031 gives amp_mv in steady carrier at this deck's trtol=1 (vtank_fine_mv of benches/tank_cal.spice,
+* 3.46 mV at tt with the chain's factor of 1.19); short runs can ring above that, and vtank_mv
+* prints what arrived in the longest one
+.param emf = {amp_mv*1e-3/20*1.031}
 
-* tighter reltol, because the default damps the Q = 20 tank by several percent
-.options reltol=3e-4
+* tighter reltol, because the default damps the Q = 20 tank by several percent.
+* trtol=1, because at the default a time step across a DOUT edge could land the window latch of
+* hw_pre in its other state with both of its inputs low (doc/failures/latch_numerics.rst); the
+* distance analysis and Monte Carlo run this deck hundreds of times, so it must not flip
+.options reltol=3e-4 trtol=1
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0

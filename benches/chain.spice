@@ -8,6 +8,7 @@ chain: tank, receiver and decoder on one frame
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {0*1e-3/20*1.19}
 .csparam tstop = 4.2m
+.csparam slicer_shift = 0
 
 * frame 0xB4 from 300 us: preamble 0101, sync, payload MSB first
 vmodf modf 0 0

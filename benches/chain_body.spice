@@ -36,6 +36,14 @@ aout [synced_d valid_d bit_d] [synced valid bit] from_logic
 
 .control
 set num_threads=1
+* each deck sets slicer_shift; a non-zero value moves the mean comparator's ENV-side input
+* device by that threshold shift, which moves the slicer's offset by the same amount
+if slicer_shift ne 0
+  let vth_nominal = @m.xrx.xslicer.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  alter @m.xrx.xslicer.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto] = vth_nominal + slicer_shift
+  let vth_applied = @m.xrx.xslicer.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  echo "slicer shift applied: $&vth_nominal to $&vth_applied"
+end
 save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u $&tstop 0 0.5u
 let vtank = v(inp) - v(inn)

@@ -8,6 +8,7 @@ chain_lead01: one frame of four payload bits that start with the bits 01
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {0*1e-3/20*1.19}
 .csparam tstop = 3.3m
+.csparam slicer_shift = 0
 
 * frame 0x7 of four bits from 300 us; the bits after the leading pair only end the frame
 vmodf modf 0 0

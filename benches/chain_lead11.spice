@@ -8,6 +8,7 @@ chain_lead11: one frame of four payload bits that start with the bits 11
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {0*1e-3/20*1.19}
 .csparam tstop = 3.3m
+.csparam slicer_shift = 0
 
 * frame 0xF of four bits from 300 us; the bits after the leading pair only end the frame
 vmodf modf 0 0

@@ -8,6 +8,7 @@ chain_recover: a 300 mV frame, 2.5 ms of idle, and the judged frame at amp_mv
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {300*1e-3/20*1.19}
 .csparam tstop = 8.6m
+.csparam slicer_shift = 0
 
 * frame 0xB of four bits at 300 mV from 300 us, then 2.5 ms of idle, then the judged frame 0x4
 * of four bits from 5.55 ms. The idle is the recovery time that the README states after a

@@ -8,6 +8,7 @@ chain_second: a frame, 2 ms of idle, and the judged frame
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {amp_mv*1e-3/20*1.19}
 .csparam tstop = 8.1m
+.csparam slicer_shift = 0
 
 * frame 0xB of four bits from 300 us, then 2 ms of idle, then the judged frame 0x4 of four bits
 * from 5.05 ms, both at amp_mv. The idle is longer than the idle timer, so the second frame

@@ -16,6 +16,8 @@ RUN_TAIL = 20e-6
 LOWEST_SUPPLY = 1.62
 CHAIN_IDLE = (150e-6, 10e-6)
 BURST_IDLE = (400e-6, 10e-6)
+# ENV ripple is read over the last 30 us (seven and a half ripple periods) of the longest carrier run
+RIPPLE_SPAN = 30e-6
 
 # output and input difference of each comparator
 PATHS = {"mean": ("mok", "env", "thr"), "peak": ("pok", "ea", "pk")}
@@ -187,6 +189,20 @@ def margin(data, judged_runs, pairs, trips, idle=None):
     return worst
 
 
+def ripple(data, begin, end):
+    """Peak-to-peak ENV between begin and end about its least-squares line, so a slow drift is not counted."""
+    points = [(moment, value) for moment, value in zip(data["time"], data["env"]) if begin <= moment <= end]
+    if len(points) < 3:
+        raise MeasureError(f"fewer than three ENV points between {begin:g} and {end:g} s for the ripple")
+    count = len(points)
+    mean_t = sum(moment for moment, _ in points) / count
+    mean_v = sum(value for _, value in points) / count
+    spread = sum((moment - mean_t) ** 2 for moment, _ in points)
+    slope = sum((moment - mean_t) * (value - mean_v) for moment, value in points) / spread
+    residuals = [value - mean_v - slope * (moment - mean_t) for moment, value in points]
+    return max(residuals) - min(residuals)
+
+
 def shortest_run(actual, span):
     """Shortest time between consecutive DOUT edges within span, or None with fewer than two."""
     moments = [moment for moment, _ in actual if span[0] <= moment <= span[1]]
@@ -250,6 +266,7 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal):
     result["run_error_us"] = 1e6 * run_error(judged_pairs)
     steady = window(data["time"], data["vtank"], longest[2] - 60e-6, longest[2])
     result["vtank_mv"] = 1e3 * max(abs(value) for value in steady)
+    result["ripple_mv"] = 1e3 * ripple(data, longest[2] - RIPPLE_SPAN, longest[2])
 
     # leave the figure out, not zero, when DOUT gave no run to time
     shortest = shortest_run(actual, span)

@@ -3,7 +3,8 @@ tank calibration: steady carrier at the tank output
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* same EMF factor as the chain, burst and startup benches
+* same EMF factor as the chain and startup benches; the burst runs at trtol=1, which damps the
+* tank less, so the second run reads the tank at that setting to give the burst's factor
 .param emf = {amp_mv*1e-3/20*1.19}
 .options reltol=3e-4
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
@@ -30,5 +31,12 @@ let settled = -1
 meas tran settled max vt from=1.9m to=2.0m
 let vtank_steady_mv = settled*1e3
 echo "vtank_steady_mv = $&vtank_steady_mv"
+option trtol=1
+tran 0.5u 2.1m 0 0.5u
+let vt = v(inp) - v(inn)
+let settled = -1
+meas tran settled max vt from=1.9m to=2.0m
+let vtank_fine_mv = settled*1e3
+echo "vtank_fine_mv = $&vtank_fine_mv"
 .endc
 .end

@@ -56,7 +56,19 @@ def run_options(arguments):
         "work": arguments.work,
         "timeout": arguments.timeout,
         "config": arguments.config,
+        "params": parse_params(arguments.param),
     }
+
+
+def parse_params(items):
+    """NAME=VALUE pairs of --param, each replacing the bench's .param line of that name."""
+    params = {}
+    for item in items or []:
+        name, sep, value = item.partition("=")
+        if not sep or not name.strip() or not value.strip():
+            raise WcdError(f"--param {item!r} is not NAME=VALUE")
+        params[name.strip().lower()] = value.strip()
+    return params
 
 
 def build_parser():
@@ -75,6 +87,8 @@ def build_parser():
     run.add_argument("--exclude", nargs="+", help="device paths to leave out (glob)")
     run.add_argument("--step", type=float, default=1.0, help="finite-difference step in sigma")
     run.add_argument("--central", action="store_true", help="central differences")
+    run.add_argument("--param", action="append", metavar="NAME=VALUE",
+                     help="set the bench's .param NAME to VALUE (repeatable)")
     run.add_argument("--out", required=True, help="result JSON file")
     add_run_options(run)
 

@@ -83,10 +83,47 @@ def final_check_lines(perturbation):
     return lines
 
 
-def bench_body(bench, root, pdk_root, perturbation):
+def bench_lines(bench, root, params=None):
+    """The bench after its title, with each included file that holds a control block read in
+    place, and each .param line named in params set to its given value."""
+    params = dict(params or {})
+    used = set()
+
+    def expand(path, lines, depth):
+        if depth > 8:
+            raise WcdError(f"{path}: includes nest deeper than 8")
+        result = []
+        for line in lines:
+            words = line.strip().split()
+            keyword = words[0].lower() if words else ""
+            if keyword in (".include", ".inc") and len(words) > 1:
+                target = line.split(None, 1)[1].strip().strip("'\"").replace("$ROOT", str(root))
+                candidate = Path(target) if os.path.isabs(target) else Path(path).resolve().parent / target
+                if candidate.is_file():
+                    text = candidate.read_text()
+                    if any(row.strip().lower().startswith(".control") for row in text.splitlines()):
+                        result += expand(candidate, text.splitlines(), depth + 1)
+                        continue
+            if keyword == ".param" and len(words) > 1:
+                name = words[1].split("=")[0].strip().lower()
+                if name in params:
+                    result.append(f".param {name}={params[name]}")
+                    used.add(name)
+                    continue
+            result.append(line)
+        return result
+
+    lines = expand(bench, Path(bench).read_text().splitlines()[1:], 0)
+    missing = sorted(set(params) - used)
+    if missing:
+        raise WcdError(f"{bench} has no .param line for {', '.join(missing)}")
+    return lines
+
+
+def bench_body(bench, root, pdk_root, perturbation, params=None):
     """The bench after its title, with the perturbation placed in its control block."""
-    lines = Path(bench).read_text().splitlines()[1:]
     root = str(Path(root).resolve())
+    lines = bench_lines(bench, root, params)
     body = []
     in_control = False
     seen_control = False
@@ -122,7 +159,7 @@ def bench_body(bench, root, pdk_root, perturbation):
     return body
 
 
-def write_deck(run, bench, cells, kit, root, pdk_root, title):
+def write_deck(run, bench, cells, kit, root, pdk_root, title, params=None):
     folder = run.folder
     if folder.exists():
         shutil.rmtree(folder)
@@ -131,7 +168,7 @@ def write_deck(run, bench, cells, kit, root, pdk_root, title):
     lines = [title]
     lines += kit.header(run.corner)
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
-    lines += bench_body(bench, root, pdk_root, run.perturbation)
+    lines += bench_body(bench, root, pdk_root, run.perturbation, params)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -241,7 +278,7 @@ def parse_log(text, figure, perturbation, where):
 
 
 def run_all(runs, bench, cells, kit, root, pdk_root, figure, jobs, timeout, progress=None,
-            post=None):
+            post=None, params=None):
     """Run every deck, at most jobs at once; any failure stops the analysis."""
     if progress is None:
         def progress(message):
@@ -249,7 +286,7 @@ def run_all(runs, bench, cells, kit, root, pdk_root, figure, jobs, timeout, prog
 
     for run in runs:
         write_deck(run, bench, cells, kit, root, pdk_root,
-                   f"wcd {Path(bench).name} {run.corner.name} {run.label}")
+                   f"wcd {Path(bench).name} {run.corner.name} {run.label}", params)
 
     totals = {}
     for run in runs:

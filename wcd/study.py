@@ -30,6 +30,8 @@ def command_line(options):
         words += ["--step", f"{options['step']:g}"]
     if options.get("central"):
         words.append("--central")
+    for name, value in sorted((options.get("params") or {}).items()):
+        words += ["--param", f"{name}={value}"]
     words += ["--out", options["out"]]
     return " ".join(shlex.quote(word) for word in words)
 
@@ -118,7 +120,8 @@ def analyse(options, root, pdk_root, progress=print):
     if post:
         progress(f"wcd: figures come from the post script: {post}")
     outcomes = run_all(runs, bench, used_cells, kit, root, pdk_root, options["figure"],
-                       options.get("jobs", 2), options.get("timeout", 3600.0), progress, post)
+                       options.get("jobs", 2), options.get("timeout", 3600.0), progress, post,
+                       options.get("params"))
 
     # reduce each corner
     records = []

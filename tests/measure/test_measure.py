@@ -394,7 +394,7 @@ def test_main_prints_every_figure_and_uses_nominal_peak_trips(tmp_path, capsys):
     status, printed = run_main(tmp_path, capsys, rows)
     assert status == 0
     assert set(printed) == {"bits_rx", "bits_ok", "margin_mv", "idle_margin_mv", "env_step_mv",
-                            "run_error_us", "vtank_mv", "shortest_run_us"}
+                            "run_error_us", "vtank_mv", "ripple_mv", "shortest_run_us"}
     # POK never switches, so the on-runs clear the -20 mV default by 20 mV and the mean path's 30 mV
     assert printed["margin_mv"] == pytest.approx(20.0, abs=0.1)
     status, printed = run_main(tmp_path, capsys, rows, "--peak-rise-mv", "-12")
@@ -500,3 +500,18 @@ def test_main_exits_nonzero_without_data(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "=" not in captured.out
     assert "not a number" in captured.err
+
+
+def test_ripple_ignores_a_slope_and_reads_a_sine():
+    print("ripple: a 250 kHz sine of 2 mV peak-to-peak on a 10 mV/ms ramp reads 2 mV")
+    times = [index * 0.1e-6 for index in range(400)]
+    env = [0.4 + 10.0 * moment + 1e-3 * math.sin(2 * math.pi * 250e3 * moment) for moment in times]
+    data = {"time": times, "env": env}
+    assert measure.ripple(data, 0.0, 30e-6) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_ripple_needs_points():
+    print("ripple: a window with fewer than three points fails")
+    data = {"time": [0.0, 1e-6], "env": [0.4, 0.4]}
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(data, 0.0, 1e-6)

@@ -157,3 +157,26 @@ def test_yield_command(capsys):
     text = capsys.readouterr().out
     assert "yield 0.9500 +/- 0.0487" in text
     assert "geometric yield 0.9332" in text
+
+
+def test_included_control_block_is_read_in_place(tmp_path):
+    print("bench: an included file with the control block is read in, so the alter lines land in it")
+    from wcd.runner import bench_body
+    (tmp_path / "body.spice").write_text("r1 a 0 1k\n.control\nop\n.endc\n")
+    bench = tmp_path / "deck.spice"
+    bench.write_text("title\n.param amp_mv=3\n.include body.spice\n.end\n")
+    body = bench_body(bench, tmp_path, "", [("@r1[resistance]", "mul", 1.1)])
+    assert ".control" in body and "r1 a 0 1k" in body
+    start = body.index(".control")
+    assert body[start + 2] == "alter @r1[resistance] = wcd_nominal * 1.1"
+
+
+def test_param_replaces_the_bench_line(tmp_path):
+    print("bench: --param sets the named .param line, and a name with no line fails")
+    from wcd.expr import WcdError
+    from wcd.runner import bench_lines
+    bench = tmp_path / "deck.spice"
+    bench.write_text("title\n.param amp_mv=3\n.control\nop\n.endc\n")
+    assert ".param amp_mv=2" in bench_lines(bench, tmp_path, {"amp_mv": "2"})
+    with pytest.raises(WcdError):
+        bench_lines(bench, tmp_path, {"emf": "1"})
