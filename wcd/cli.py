@@ -101,6 +101,20 @@ def build_parser():
     table = commands.add_parser("table", help="RST table of result files")
     table.add_argument("results", nargs="*")
 
+    montecarlo = commands.add_parser("montecarlo",
+                                     help="Monte Carlo samples of signoff sim against a distance")
+    montecarlo.add_argument("--samples-dir", required=True,
+                            help="the bench's folder of signoff sim samples")
+    montecarlo.add_argument("--figure", required=True)
+    side = montecarlo.add_mutually_exclusive_group(required=True)
+    side.add_argument("--min", type=float, help="lower bound, f >= MIN")
+    side.add_argument("--max", type=float, help="upper bound, f <= MAX")
+    montecarlo.add_argument("--corner", required=True)
+    montecarlo.add_argument("--amp", required=True, help="amplitude of the samples, for the report")
+    montecarlo.add_argument("--wcd", required=True, help="distance result at the same corner and amplitude")
+    montecarlo.add_argument("--sim-command", required=True, help="the signoff sim command, for the report")
+    montecarlo.add_argument("--out", required=True, help="report file")
+
     estimate = commands.add_parser("yield", help="Monte Carlo yield and its standard error")
     estimate.add_argument("--passes", type=int, required=True)
     estimate.add_argument("--samples", type=int, required=True)
@@ -166,6 +180,19 @@ def main(argv=None):
                 Path(arguments.table).parent.mkdir(parents=True, exist_ok=True)
                 Path(arguments.table).write_text(table)
                 print(f"wcd: table written {arguments.table}")
+
+        elif arguments.command == "montecarlo":
+            from wcd import montecarlo
+            kind = "min" if arguments.min is not None else "max"
+            bound = arguments.min if kind == "min" else arguments.max
+            values = montecarlo.read_samples(arguments.samples_dir, arguments.figure, arguments.corner)
+            beta, wcd_command = montecarlo.distance(arguments.wcd, arguments.corner)
+            result = montecarlo.compare(list(values.values()), kind, bound, beta)
+            text = montecarlo.report(result, arguments.figure, kind, bound, arguments.corner,
+                                     arguments.amp, arguments.sim_command, wcd_command)
+            Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.out).write_text(text)
+            sys.stdout.write(text)
 
         elif arguments.command == "table":
             sys.stdout.write(rst_table(arguments.results))

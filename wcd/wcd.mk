@@ -13,3 +13,22 @@ wcd-test:
 
 wcd:
 	$(WCD_PYTHON) -m wcd batch $(WCD_RUNS) --jobs $(WCD_JOBS) --results $(WCD_RESULTS) --table $(WCD_TABLE)
+
+# Monte Carlo against the worst-case distance, outside CI: the burst margin at one corner and an
+# amplitude where beta is 1 to 2, with its own distance analysis at the same amplitude
+MC_CORNER ?= ss_cold
+MC_AMP ?= 2.5
+MC_SAMPLES ?= 100
+MC_JOBS ?= 6
+MC_TAG = burst.margin_mv.$(MC_CORNER).amp$(subst .,p,$(MC_AMP))
+MC_SIM = signoff sim signoff/homingwake.toml burst --corner $(MC_CORNER) --samples $(MC_SAMPLES) --at amp_mv=$(MC_AMP)
+
+.PHONY: wcd-mc
+
+wcd-mc:
+	$(WCD_PYTHON) -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners $(MC_CORNER) \
+	    --param amp_mv=$(MC_AMP) --jobs $(MC_JOBS) --work build/wcd_mc --out wcd/results/mc/$(MC_TAG).json
+	-$(MC_SIM) > build/wcd_mc_sim.log 2>&1
+	$(WCD_PYTHON) -m wcd montecarlo --samples-dir build/signoff/homingwake.sim.burst/spec/burst \
+	    --figure margin_mv --min 0 --corner $(MC_CORNER) --amp $(MC_AMP) \
+	    --wcd wcd/results/mc/$(MC_TAG).json --sim-command "$(MC_SIM)" --out wcd/results/mc/$(MC_TAG).txt

@@ -180,3 +180,41 @@ def test_param_replaces_the_bench_line(tmp_path):
     assert ".param amp_mv=2" in bench_lines(bench, tmp_path, {"amp_mv": "2"})
     with pytest.raises(WcdError):
         bench_lines(bench, tmp_path, {"emf": "1"})
+
+
+def _sample(folder, name, text):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "post.log").write_text(text)
+
+
+def test_montecarlo_counts_samples_against_the_bound(tmp_path):
+    print("montecarlo: samples read from post.log, counted against the bound, beside Phi(beta)")
+    from wcd import montecarlo
+    for index, value in enumerate([1.0, -0.5, 2.0, 3.0], start=1):
+        _sample(tmp_path, f"ss_cold_amp_mv_2.5_sample_{index}", f"toggles_ok = 1\nmargin_mv = {value}\n")
+    values = montecarlo.read_samples(tmp_path, "margin_mv", "ss_cold")
+    assert sorted(values) == [1, 2, 3, 4]
+    result = montecarlo.compare(list(values.values()), "min", 0.0, 1.0)
+    assert result["passes"] == 3 and result["samples"] == 4
+    assert result["yield"] == pytest.approx(0.75)
+    assert result["geometric_yield"] == pytest.approx(0.8413, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", ["margin_mv = nan\n", "toggles_ok = 1\n", "margin_mv = x\n"])
+def test_montecarlo_bad_sample_fails(tmp_path, text):
+    print("montecarlo: a sample with no figure, a garbled one or nan stops the comparison")
+    from wcd import montecarlo
+    from wcd.expr import WcdError
+    _sample(tmp_path, "ss_cold_sample_1", text)
+    with pytest.raises(WcdError):
+        montecarlo.read_samples(tmp_path, "margin_mv", "ss_cold")
+
+
+def test_montecarlo_mixed_runs_fail(tmp_path):
+    print("montecarlo: samples of two amplitudes in one folder stop the comparison")
+    from wcd import montecarlo
+    from wcd.expr import WcdError
+    _sample(tmp_path, "ss_cold_amp_mv_2.0_sample_1", "margin_mv = 1\n")
+    _sample(tmp_path, "ss_cold_amp_mv_2.5_sample_1", "margin_mv = 1\n")
+    with pytest.raises(WcdError):
+        montecarlo.read_samples(tmp_path, "margin_mv", "ss_cold")
