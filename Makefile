@@ -46,5 +46,5 @@ clean:
 
 # Write the committed table of distances before and after the resize
 wcd-table:
-	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json > doc/wcd_table.rst
+	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json wcd/results/mc/*.json > doc/wcd_table.rst
 	@echo "wcd-table: doc/wcd_table.rst written"

@@ -54,27 +54,59 @@ The runs behind the table:
    * - chain, after
      - commit cffb714
      - chain deck of that commit (reltol 3e-4, EMF factor 1.03, about 2.6 mV in steady carrier)
+   * - burst, ss_cold and ff_hot
+     - commit f014d4e (peak path, PRET, VB and VCM followers, schematic core)
+     - burst deck of that commit (reltol 3e-4, trtol 1, EMF factor 1.031, 3 mV in steady carrier)
 
-The chain margin was not analysed on the circuit before the resize. Two
-attempts stopped on "timestep too small" in single perturbed runs (see
-doc/failures/tank_numerics.rst), and with the fix in place one chain
-analysis takes about an hour of the machine's 8 cores, so only the resized
-circuit was run. The burst analyses ran before the tolerance fix and the chain
-analysis before the steady-carrier calibration, so all three were made with
-the tank below the specified 3 mV (doc/failures/tank_numerics.rst). Both rows of a pair use the same
-deck, so before and after compare like with like.
+The first three rows were made before the peak path and PRET were built, at
+tt only. The burst analyses ran before the tolerance fix and the chain
+analysis before the steady-carrier calibration, so those three were made
+with the tank below the specified 3 mV (doc/failures/tank_numerics.rst).
+Both rows of the before and after pair use the same deck, so they compare
+like with like.
 
 The chain row's β is not a valid distance. Its nominal margin is an outlier
 against almost every perturbed run, because the slicer's edge timing in the
-chain jumps between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
-It is kept as a record only.
+chain jumped between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
+The margin has since been redefined (each comparator's trip is the mean of
+its input difference over its own edges), but the chain has not been
+analysed again, so the row is kept as a record only.
+
+Corners
+-------
+
+On the revised circuit the burst margin was analysed at ss_cold and ff_hot,
+310 mismatch parameters and 311 runs at each. The distance analysis runs the
+schematic of every block, hw_core included, because it moves each device of
+the schematic. ss_cold is the worst corner with β = 3.08 (margin 9.13 mV,
+‖g‖ = 2.97 mV), and ff_hot has β = 5.17. The largest terms at ss_cold are the
+slicer's PMOS mirror (xm10 and xm9, 49 % of ‖g‖² together) and the reference
+mirror device xm4 (16 %), and at ff_hot the slicer's input pair and loads.
+The smallest β meets the target of 3 without a further resize, so none was
+made. Note that the margin is thin: one more sigma's worth of mirror
+mismatch would take it below 3, and the 4/4 mirror was kept small to keep
+the DOUT edges fast (see the comments of hw_slicer).
+
+The first analysis at ff_hot on the same circuit gave β = 1.32, with about
+twenty unrelated devices each moving the margin by 3 mV. Those runs had the
+window latch of hw_pre change state on a time step, which is a numerical
+fault of the deck and not of the circuit (doc/failures/latch_numerics.rst).
+The burst deck now runs at trtol=1, and the table holds only the runs after
+that fix.
 
 The table below is written by ``make wcd-table`` from the committed result
-files in wcd/results/before and wcd/results/after, and each row gives the
-command that made it.
+files in wcd/results, and each row gives the command that made it.
 
 .. include:: wcd_table.rst
 
-The geometric yield has not yet been compared with Monte Carlo, and the
-analysis has not yet been run at ss_cold and ff_hot. Both stand in
-signoff/pending.
+Monte Carlo
+-----------
+
+The geometric yield Φ(β) was compared with Monte Carlo at ss_cold, the worst
+corner, at an amplitude of 2.3 mV, where β is between 1 and 2. ``make wcd-mc
+MC_AMP=2.3 MC_SAMPLES=100`` runs the distance analysis at that amplitude and
+100 mismatch samples of the same burst deck through ``signoff sim``, then
+counts the samples whose margin meets the bound. The report is
+wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.txt.
+
+MC_RESULT

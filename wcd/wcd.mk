@@ -15,13 +15,14 @@ wcd:
 	$(WCD_PYTHON) -m wcd batch $(WCD_RUNS) --jobs $(WCD_JOBS) --results $(WCD_RESULTS) --table $(WCD_TABLE)
 
 # Monte Carlo against the worst-case distance, outside CI: the burst margin at one corner and an
-# amplitude where beta is 1 to 2, with its own distance analysis at the same amplitude
+# amplitude where beta is 1 to 2, with its own distance analysis at the same amplitude; both
+# run the schematic of every block, because the distance analysis moves schematic devices
 MC_CORNER ?= ss_cold
-MC_AMP ?= 2.5
-MC_SAMPLES ?= 100
+MC_AMP ?= 2.3
+MC_SAMPLES ?= 300
 MC_JOBS ?= 6
 MC_TAG = burst.margin_mv.$(MC_CORNER).amp$(subst .,p,$(MC_AMP))
-MC_SIM = signoff sim signoff/homingwake.toml burst --corner $(MC_CORNER) --samples $(MC_SAMPLES) --at amp_mv=$(MC_AMP)
+MC_SIM = signoff sim signoff/homingwake.toml burst --schematic --corner $(MC_CORNER) --samples $(MC_SAMPLES) --at amp_mv=$(MC_AMP)
 
 .PHONY: wcd-mc
 

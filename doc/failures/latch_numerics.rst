@@ -42,3 +42,17 @@ the default trtol, because it would double their run time in CI; their rows
 are met at every corner, but a flip of this kind in one of them would show
 as a shorter margin rather than a lost bit, and it is listed in
 signoff/pending.
+
+Still open
+----------
+
+trtol=1 did not remove the flip. In the distance analysis at ss_cold and
+2.3 mV (``make wcd-mc``), two runs with one device moved by one sigma (a
+gain-stage tail unit and the slicer's bias mirror) had the latch fall from
+its set state at a DOUT edge with RST and SET at 0 V (at 657.8 us and
+777.1 us, within one step of 15 ns, followed by trapezoidal ringing of
+10 mV on both latch nodes). The window then ended hundreds of microseconds
+early or restarted, THR followed ENV at a different rate, and the margin of
+the burst's last carrier run moved by 2 to 4 mV. The same latch can
+therefore flip in any deck that runs hw_pre, and a fix in the circuit or in
+the solver settings has not been found yet.
