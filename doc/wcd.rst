@@ -103,10 +103,36 @@ Monte Carlo
 -----------
 
 The geometric yield Φ(β) was compared with Monte Carlo at ss_cold, the worst
-corner, at an amplitude of 2.3 mV, where β is between 1 and 2. ``make wcd-mc
-MC_AMP=2.3 MC_SAMPLES=100`` runs the distance analysis at that amplitude and
-100 mismatch samples of the same burst deck through ``signoff sim``, then
-counts the samples whose margin meets the bound. The report is
+corner, at an amplitude of 2.3 mV, where a first run of 20 samples put the
+yield between 80 % and 95 %. ``make wcd-mc`` (MC_AMP=2.3, MC_SAMPLES=300)
+runs the distance analysis at that amplitude and 300 mismatch samples of the
+same burst deck through ``signoff sim --schematic``, then counts the samples
+whose margin meets the bound. The report is
 wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.txt.
 
-MC_RESULT
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Result
+   * - Monte Carlo, 300 samples
+     - 282 meet the bound, Y = 0.940 ± 0.014 (standard error)
+   * - Margin over the samples
+     - mean 3.90 mV, standard deviation 2.46 mV, so a Gaussian fit gives
+       Φ(1.58) = 0.943
+   * - Distance analysis at 2.3 mV
+     - β = 0.53 (margin 3.24 mV, ‖g‖ = 6.13 mV), Φ(β) = 0.70
+
+The standard error is under a third of the gap to 1, so the comparison is
+resolved. Monte Carlo and the Gaussian fit of its own margins agree, and the
+distance analysis does not, because its gradient is too long. Two of its
+terms are not smooth: the slicer's bias device xmb (4.4 mV, 52 % of ‖g‖²) and one gain
+tail unit xmt1_03 (2.1 mV) each moved the margin by about a bit edge's worth
+when shifted by one sigma. Those runs had the window latch of hw_pre change
+state on a time step (doc/failures/latch_numerics.rst), which trtol=1 does
+not rule out at 2.3 mV, where ENV crosses the trip points slowly. Without
+those two terms ‖g‖ is about 3.7 mV and β about 0.89, which is still well
+below the fitted 1.58, so the margin is not linear over one sigma at this
+amplitude either, or more terms carry smaller flips. The comparison
+stays open in signoff/pending until the latch's numerical flips are removed
+from the deck.

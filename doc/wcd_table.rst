@@ -11,7 +11,16 @@
      - Largest terms
      - Command
    * - margin_mv
-     - tt (worst)
+     - ss_cold (worst)
+     - 3.242
+     - ≥ 0
+     - 6.135
+     - 0.53
+     - 0.7014
+     - xrx.xslicer.xmb vth (+4.44, 52 %), xrx.xcore.xgain.xmt1_03 vth (+2.13, 12 %), xrx.xref.xm6 vth (+1.77, 8 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold --param amp_mv=2.3 --out wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.json``
+   * - margin_mv
+     - tt
      - 11.25
      - ≥ 0
      - 5.372
@@ -28,6 +37,24 @@
      - 0.9888
      - xrx.xref.xmpb vth (-1.69, 12 %), xrx.xslicer.xm9 vth (-1.55, 10 %), xrx.xslicer.xm10 vth (+1.23, 6 %)
      - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners tt --out wcd/results/after/burst.margin_mv.tt.json``
+   * - margin_mv
+     - ss_cold
+     - 9.133
+     - ≥ 0
+     - 2.968
+     - 3.08
+     - 0.9990
+     - xrx.xslicer.xm10 vth (-1.59, 29 %), xrx.xslicer.xm9 vth (-1.33, 20 %), xrx.xref.xm4 vth (-1.19, 16 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold --out wcd/results/revised/burst.margin_mv.ss_cold.json``
+   * - margin_mv
+     - ff_hot
+     - 13.9
+     - ≥ 0
+     - 2.69
+     - 5.17
+     - 1.0000
+     - xrx.xslicer.xm3 vth (+1.22, 21 %), xrx.xslicer.xm8 vth (+1.17, 19 %), xrx.xslicer.xm1 vth (+1.03, 15 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ff_hot --out wcd/results/revised/burst.margin_mv.ff_hot.json``
    * - margin_mv
      - tt (worst)
      - 5.478
