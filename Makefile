@@ -6,14 +6,16 @@ CONFIG := signoff/homingwake.toml
 CORE_CONFIG := signoff/core.toml
 RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
 
-.PHONY: all chain test test-python signoff tables wcd-table clean
+.PHONY: all chain test test-python signoff tables wcd-table datasheet-curves datasheet-table clean
 
-all: cosim
+all: cosim model
 
 include rtl/logic.mk
 include wcd/wcd.mk
 include layout/layout.mk
 include sweeps/crossings.mk
+include flow/flow.mk
+include model/model.mk
 
 # Run the main job: one frame at 3 mV through the chain at tt
 chain: cosim layout
@@ -25,9 +27,9 @@ chain: cosim layout
 test: cosim test-python test-logic test-logic-fault signoff
 
 test-python:
-	$(PYTHON) -m pytest -q tests/measure tests/wcd
+	$(PYTHON) -m pytest -q tests/measure tests/wcd tests/model
 
-signoff: cosim layout
+signoff: cosim layout model
 	@echo "signoff: running $(CORE_CONFIG) whole"
 	@mkdir -p build; $(SIGNOFF) run $(CORE_CONFIG); echo $$? > build/signoff_core.status
 	@echo "signoff: running $(CONFIG) whole"
@@ -48,3 +50,11 @@ clean:
 wcd-table:
 	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json wcd/results/mc/*.json > doc/wcd_table.rst
 	@echo "wcd-table: doc/wcd_table.rst written"
+
+# Rerun the benches behind the datasheet's curves and redraw them
+datasheet-curves: layout model
+	$(PYTHON) tools/datasheet_plots.py env supply startup plot
+
+# Write the datasheet's table of characteristics from the last whole run
+datasheet-table:
+	$(PYTHON) tools/datasheet_table.py --values build/signoff/homingwake/spec/values.csv --datasheet doc/datasheet.rst

@@ -26,12 +26,15 @@ vrst rsts 0 pwl(0 0 20u 0 20.1u {vdd})
 rrst rsts rst_n 1k
 crst rst_n 0 20f
 
-* decoder logic in d_cosim
+* logic in d_cosim, with the identifier 0xB4C6 tied on its pins
+aid [vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd vdd 0]
++ [id15 id14 id13 id12 id11 id10 id9 id8 id7 id6 id5 id4 id3 id2 id1 id0] to_logic
 ain [dout rdy rst_n clk] [dout_d rdy_d rst_n_d clk_d] to_logic
-adecoder [dout_d rdy_d rst_n_d clk_d] [synced_d valid_d bit_d] decoder
-aout [synced_d valid_d bit_d] [synced valid bit] from_logic
+alogic [id15 id14 id13 id12 id11 id10 id9 id8 id7 id6 id5 id4 id3 id2 id1 id0 dout_d rdy_d rst_n_d clk_d]
++ [wake_d valid_d bit_d] logic
+aout [wake_d valid_d bit_d] [wake valid bit] from_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10n fall_delay=10n)
-.model decoder d_cosim(simulation="$ROOT/build/cosim/hw_logic_cosim.so" delay=10n)
+.model logic d_cosim(simulation="$ROOT/build/cosim/hw_logic_cosim.so" delay=10n)
 .model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=10n t_fall=10n)
 
 .control

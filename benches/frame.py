@@ -33,23 +33,23 @@ def frame_halves(payload, sync=True):
     return halves
 
 
-def runs(halves, start):
+def runs(halves, start, half_bit=HALF_BIT):
     """Return (level, t_begin, t_end) for each run of equal half-bits."""
     result = []
     begin = 0
     for index in range(1, len(halves) + 1):
         if index == len(halves) or halves[index] != halves[begin]:
-            result.append((halves[begin], start + begin * HALF_BIT, start + index * HALF_BIT))
+            result.append((halves[begin], start + begin * half_bit, start + index * half_bit))
             begin = index
     return result
 
 
-def pwl(halves, start):
+def pwl(halves, start, half_bit=HALF_BIT):
     points = ["0 0"]
     level = 0
     for index, value in enumerate(halves + [0]):
         if value != level:
-            edge = start + index * HALF_BIT
+            edge = start + index * half_bit
             points.append(f"{(edge - EDGE / 2) * 1e6:.1f}u {level} {(edge + EDGE / 2) * 1e6:.1f}u {value}")
             level = value
     return " ".join(points)
@@ -61,9 +61,10 @@ def main():
     parser.add_argument("--bits", type=int, default=8)
     parser.add_argument("--start", type=float, default=300e-6, help="frame start in seconds")
     parser.add_argument("--burst", action="store_true", help="payload alone, no preamble or sync")
+    parser.add_argument("--half-bit", type=float, default=HALF_BIT, help="half-bit length in seconds")
     args = parser.parse_args()
     bits = payload_bits(int(args.payload, 0), args.bits)
-    print(pwl(frame_halves(bits, sync=not args.burst), args.start))
+    print(pwl(frame_halves(bits, sync=not args.burst), args.start, args.half_bit))
 
 
 if __name__ == "__main__":

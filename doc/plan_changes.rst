@@ -38,6 +38,12 @@ Gain and detector
   ff_hot.
 - The filter capacitor is 8 pF (about 10 us) instead of 4 pF (5 us), so
   that the ripple at 250 kHz stays near 3 mV at ff_hot.
+- The stages' low-pass corners are below the planned 1 MHz. The model's
+  extraction (model/extract.py, an AC run of the extracted core) puts stage 1
+  at 580 kHz at tt, 508 kHz at ss_cold and 674 kHz at ff_hot, and stage 2 at
+  1.05 MHz at tt and 892 kHz at ss_cold. The 600 kohm loads with the next
+  stage's gates and the wiring set that corner. At 125 kHz it costs under
+  3 % of gain, and the chain rows hold at every corner with it.
 
 Slicer
 ------

@@ -8,7 +8,8 @@ module hw_manchester (
     input  logic [1:0] DIN,
     output logic       BIT,
     output logic       BIT_VALID,
-    output logic       SYNCED
+    output logic       SYNCED,
+    output logic       SYNC_FOUND
 );
 
   // Like-edge interval limits in half-clocks, upper bounds inclusive
@@ -156,13 +157,16 @@ module hw_manchester (
       fall_index <= 4'd0;
       BIT        <= 1'b0;
       BIT_VALID  <= 1'b0;
+      SYNC_FOUND <= 1'b0;
     end else begin
       BIT_VALID <= 1'b0;
+      SYNC_FOUND <= 1'b0;
 
       if (!RDY) begin
         synced <= 1'b0;
       end else if (sync_found) begin
         synced     <= 1'b1;
+        SYNC_FOUND <= 1'b1;
         rise_index <= SYNC_RISE_INDEX;
         fall_index <= {3'd0, sync_late};
         if (sync_late) begin
