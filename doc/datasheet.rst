@@ -1,0 +1,244 @@
+homingwake datasheet
+====================
+
+homingwake is a 125 kHz wake-up receiver hard macro in SKY130, built with
+the 1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. It takes the
+on-off-keyed carrier of an LF coil, Manchester coded at 4 kbit/s, and raises
+WAKE when a frame carries the 16-bit identifier that is set on its pins. It
+listens at about 6 uA and sleeps at about 1 nA at 27 C, and it recovers every
+bit of a frame from 3 mV peak differential at the tank to beyond 300 mV.
+
+The macro has two parts. hw_rx is the analog receiver (reference, two gain
+stages, envelope detector, slicer and precharge), and hw_logic is the
+synchronous logic (synchroniser, Manchester decoder and identifier
+correlator) that you place in your digital domain, clocked at 32.768 kHz.
+
+Block diagram
+-------------
+
+::
+
+   coil + tank             hw_rx                                                hw_logic
+   7.2 mH, 225 pF  +---------------------------------------------------+   +----------------------+
+   EMF -+-INP----->| hw_gain: stage 1 -Cc/Rb-> stage 2 -Cc/Rb-+          |   |                      |
+        |          |   |T0            |T1              |T2    |          |   | hw_sync (2 flops)    |
+    VCM-+          |   +------> hw_det: 3 full-wave followers --ENV--+   |   |   -> hw_manchester   |
+   EMF -+-INN----->|                                             |   |   |   -> hw_correlator   |
+                   | hw_slicer: ENV above RC(ENV) + X, and        |   |   |        vs ID[15:0]   |
+                   |            ENV above PK - delta ----------DOUT-----+-->| DIN        WAKE ---->|
+                   | hw_ref: beta multiplier, NB, VB, VCM            |   |            BIT ----->|
+                   | hw_pre: PRE, PRET, FAST, idle timer ----------RDY--+-->| RDY   BIT_VALID ---->|
+                   +---------------------------------------------------+   +----------------------+
+                    EN                                                        CLK 32.768 kHz, RST_N
+
+The tank's envelope changes by about 0.17 dB/us, so at strong fields the
+carrier-off half-bits are shallow dips. The detector therefore sums
+followers on the tank (T0), the second stage's input (T1) and the detector's
+input (T2), which gives an envelope that is close to logarithmic in the
+amplitude. The slicer compares ENV with two thresholds. The mean path (THR,
+ENV through a 1 ms RC, plus an offset X) rules at small signals, and the
+peak path (PK, the held peak of ENV, less a step delta) takes over once the
+step is large. DOUT is high only while ENV is above both.
+
+Pins
+----
+
+hw_rx, the analog macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - EN
+     - input
+     - high to listen, low for power-down (every bias off, DOUT and RDY low)
+   * - INP, INN
+     - analog input
+     - tank terminals, DC-coupled to the first stage's gates
+   * - VCM
+     - analog output
+     - bias for the coil's centre tap, about 0.77 V at tt
+   * - DOUT
+     - output
+     - slicer decision, high while the carrier is on
+   * - RDY
+     - output
+     - high once the start-up sequence has settled the threshold
+
+hw_logic, the synchronous logic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - 32.768 kHz clock
+   * - RST_N
+     - input
+     - active-low reset, asynchronous assertion; the only way to clear WAKE
+   * - RDY
+     - input
+     - from hw_rx; while low, the decoder and the correlator are held idle
+   * - DIN
+     - input
+     - DOUT of hw_rx, synchronised inside
+   * - ID[15:0]
+     - input
+     - the identifier to wake on, static
+   * - WAKE
+     - output
+     - asserted after a frame with exactly 16 payload bits equal to ID, held until RST_N
+   * - BIT, BIT_VALID
+     - output
+     - each decoded payload bit, with a one-clock strobe
+
+Operation
+---------
+
+Start-up
+~~~~~~~~
+
+When EN rises, the reference starts in about 10 us. hw_pre then holds PRE
+for about 50 us, which shorts the coupling and summing resistors and boosts
+the VB and VCM legs, and PRET for a few microseconds more, which ties THR to
+ENV and holds PK at or below it. RDY rises at the end of PRET, and FAST then
+shunts the threshold resistor for about 1 ms so that THR follows any rest
+offset quickly. The start-up curve below shows the sequence at tt.
+
+Frame
+~~~~~
+
+A 1 is sent as carrier off then on, and a 0 as carrier on then off, with a
+half-bit of 125 us. A frame is the preamble 0101, the sync (375 us of carrier
+off followed by 375 us on, a Manchester violation) and the payload, MSB
+first. The wake frame carries 16 payload bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Carrier pattern
+     - Length
+   * - preamble 0101
+     - on off off on on off off on
+     - 1.0 ms
+   * - sync
+     - off off off on on on
+     - 0.75 ms
+   * - payload, 16 bits
+     - one half-bit pair a bit
+     - 4.0 ms
+
+Decoding and WAKE
+~~~~~~~~~~~~~~~~~
+
+The decoder samples DIN on both clock edges and keeps a level after three
+equal samples, so runs of 46 us and longer are kept and glitches under
+30.5 us are dropped. It times the intervals between like edges, which cancels
+the tank's ring-up and ring-down delay, and restarts on every sync. The
+correlator counts the payload bits after a sync and compares them with ID.
+WAKE is asserted only when the frame ends after exactly 16 bits that match.
+A code violation, RDY low or RST_N clears the count, and WAKE stays high
+until RST_N. doc/decoder.rst gives the decoder's and the correlator's
+details.
+
+Electrical characteristics
+--------------------------
+
+Each figure below is the minimum, the typical (tt, 1.8 V, 27 C) and the
+maximum over the corners that its row names, from one `signoff run` of
+signoff/homingwake.toml. The source column says what was simulated: the
+schematic blocks with the extracted hw_core ("extracted core"), the schematic
+of every block, or the Verilog-A model. The corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
+1.98 V, 105 C, resistors and capacitors low).
+
+.. datasheet table: written by tools/datasheet_table.py
+.. end of datasheet table
+
+Curves
+------
+
+Each curve is drawn by tools/datasheet_plots.py from the runs that the CSV
+file beside it names (`make datasheet-curves`).
+
+.. figure:: datasheet/env_vs_amplitude.png
+
+   ENV step against the tank amplitude at ss_cold, tt and ff_hot (bench_front,
+   extracted core, doc/datasheet/env_vs_amplitude.csv).
+
+.. figure:: datasheet/bits_vs_amplitude.png
+
+   Bits recovered of an 8-bit frame against the tank amplitude (the model at
+   tt with the logic, model/records).
+
+.. figure:: datasheet/supply_vs_temperature.png
+
+   Listening and power-down current against temperature at tt, 1.8 V (supply
+   bench, extracted core, doc/datasheet/supply_vs_temperature.csv).
+
+.. figure:: datasheet/startup.png
+
+   Start-up from EN at tt, with a 3 mV carrier stream from t_settle (startup
+   bench, extracted core, doc/datasheet/startup.csv).
+
+.. figure:: layout_core.png
+
+   The drawn hw_core (gain stages and detector), layout/core.py.
+
+Sizing the coil and the EMF
+---------------------------
+
+The receiver is specified at the tank terminals. The bench tank is 7.2 mH
+(two 3.6 mH halves with the centre tap on VCM) with 225 pF across it, which
+resonates at 125 kHz, and is damped to Q = 20 by 113 kohm across the coil.
+With the EMF induced in series with the coil, the peak differential voltage
+at INP - INN is about Q times the EMF at resonance. The pads and the input
+gates add about 2 pF per pin and detune the tank slightly, so the benches
+need 1.19 times the ideal EMF for a given amplitude. Retune the capacitor
+for your coil so that the tank resonates at 125 kHz with the receiver
+connected.
+
+A coil of N turns and effective area A in a field of peak flux density B
+delivers EMF = 2 pi f N A B. For the 3 mV sensitivity at Q = 20 you need an
+EMF of about 0.15 mV peak (0.18 mV with the bench tank's detuning). For
+example, with N A = 0.01 m^2 that is B = 0.18 mV / (2 pi 125 kHz 0.01 m^2),
+about 23 nT, or a field strength of about 18 mA/m. Keep the Q near 20. A
+higher Q raises the sensitivity but slows the envelope, and the decoder
+needs each half-bit's edge within about 60 us of its place.
+
+The largest amplitude judged is 300 mV at the tank (all 8 bits at every
+corner). Above that the first stage clips, and the benches show ENV still
+rising at 1 V (the ENV curve above). The input pins are the gates of the
+first stage and are protected only by the kit's device limits, so keep the
+tank within the supply rails.
+
+Recovery after a strong frame
+-----------------------------
+
+After a strong frame, PK holds the frame's peak and decays slowly. About
+1 ms after the last DOUT fall (1.07 ms at tt in bench_pre, schematic) the
+idle timer re-arms FAST and ties PK and THR to ENV again, so a weak frame can
+follow. A 3 mV frame that starts 2.5 ms after the end of a 300 mV frame is
+recovered at tt, ss_cold and ff_hot (row recover_3mv, extracted core).
+Shorter gaps have not been run on transistors, and a review model lost the
+sync of the weak frame for gaps up to about 0.8 ms at ss_cold. Leave at
+least 2.5 ms between a strong frame and a weak one.
+
+Known limits
+------------
+
+The rows that are not met, and every part still open, stand in
+signoff/pending with their figures. At the time of the run above they are:
+
+KNOWN_LIMITS

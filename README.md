@@ -4,9 +4,11 @@ homingwake is a 125 kHz wake-up receiver hard macro in SKY130, built with the
 1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. A coil outside the
 macro delivers an on-off-keyed carrier, Manchester coded at 4 kbit/s. The
 receiver listens at a few microamps, sleeps at tens of nanoamps, and recovers
-the data down to 3 mV peak differential at the tank. The decoder logic finds
-the frame's sync and hands out one bit per Manchester symbol. The front end
-and slicer are sized by worst-case distance over the kit's local mismatch.
+the data down to 3 mV peak differential at the tank. The logic finds the
+frame's sync, decodes the payload and raises WAKE when a frame carries the
+16-bit identifier set on its ID pins. The front end and slicer are sized by
+worst-case distance over the kit's local mismatch. doc/datasheet.rst is the
+datasheet.
 
 ```
  coil + tank              hw_rx (analog macro)                                  logic (SystemVerilog)
@@ -17,7 +19,7 @@ and slicer are sized by worst-case distance over the kit's local mismatch.
  EMF -+-INN----->|   +-----> hw_det: 3 full-wave followers, 3/5 on T2 --ENV-+ |
                  |                                                        | |
                  | hw_slicer: ENV above RC(ENV) + X (hysteresis h)         | |
-                 |            and ENV above PK - delta (hysteresis h_p) --DOUT-+--> hw_sync -> hw_manchester -> BIT, BIT_VALID
+                 |            and ENV above PK - delta (hysteresis h_p) --DOUT-+--> hw_sync -> hw_manchester -> hw_correlator -> WAKE, BIT, BIT_VALID
                  | hw_ref: beta multiplier, NB, VB and VCM followers          |
                  | hw_pre: PRE, then PRET after EN; FAST; PTIE; RDY ------RDY--+--> (RDY holds the decoder)
                  +------------------------------------------------------------+
@@ -35,6 +37,9 @@ and slicer are sized by worst-case distance over the kit's local mismatch.
 | hw_core | cells/hw_core.spice, layout/core.py | hw_gain and hw_det, drawn by a gdstk script and signed off on its own in signoff/core.toml |
 | hw_rx | cells/hw_rx.spice | the analog top, instances only |
 | decoder | rtl/hw_sync.sv, rtl/hw_manchester.sv | two-flop synchronisers on both clock edges, glitch filter of three half-clock samples, like-edge interval decoder at 32.768 kHz |
+| correlator | rtl/hw_correlator.sv | counts exactly 16 payload bits after a sync, compares them with ID[15:0] once the frame has ended, and holds WAKE until RST_N |
+| hw_logic | rtl/hw_logic.sv | the logic's top: RDY and DIN synchronisers, decoder and correlator, taken through the stock OpenROAD flow on sky130hd (flow/) |
+| model | model/hw_rx_model.va | Verilog-A model of hw_rx for OpenVAF, with parameters taken from block runs at the bench's corner (model/extract.py) |
 
 The frame is the preamble 0101, a sync of 375 us carrier off followed by
 375 us carrier on, and the payload MSB first. A 1 is sent as carrier off then
@@ -81,8 +86,10 @@ misses (doc/decoder.rst).
 ## Running it
 
 You need the sky130A kit under `PDK_ROOT`, ngspice with d_cosim, Verilator,
-Icarus Verilog, Magic, netgen, KLayout, Python 3 with numpy, pytest and
-gdstk, and the project's sign-off command `signoff`. signoff is the tool that
+Icarus Verilog, OpenVAF, Magic, netgen, KLayout, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, pytest and
+gdstk (matplotlib only for the datasheet's curves), and the project's
+sign-off command `signoff`. signoff is the tool that
 judges every row of the specification. Only a run whose last line is SIGNOFF
 PASS is signed off.
 
@@ -103,7 +110,11 @@ tools/gmid_lookup.py), `make wcd` runs the worst-case-distance analysis of
 wcd/runs.txt, `make wcd-table` writes the committed table of distances,
 `make crossings` runs the block benches at the range crossings into
 doc/crossings.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
-runs one bench at one corner. The block benches (bench_front, bench_slicer,
+runs one bench at one corner. `make model` compiles the Verilog-A model,
+`make model-records` runs the model's records in model/records, `make flow`
+takes hw_logic through the OpenROAD flow, `make datasheet-curves` reruns the
+benches behind the datasheet's curves, and `make datasheet-table` writes its
+table of characteristics from the last whole run. The block benches (bench_front, bench_slicer,
 bench_pre, bench_ref) bring each block up loaded by its next stage.
 
 ## Recovery after a strong frame
@@ -111,8 +122,8 @@ bench_pre, bench_ref) bring each block up loaded by its next stage.
 After a frame ends, the idle timer re-arms FAST about 1 ms after the last
 DOUT fall (1.07 ms at tt in bench_pre, schematic), and from then on THR relaxes
 with tau_t/4 and PK is tied to its follower copy of ENV. A 3 mV frame that
-starts 2.5 ms after the end of a 300 mV frame is recovered with all 8 bits at
-tt, ss_cold and ff_hot (chain_recover, extracted core). Shorter gaps are not
+starts 2.5 ms after the end of a 300 mV frame is recovered with all 4 of its
+payload bits at tt, ss_cold and ff_hot (chain_recover, extracted core). Shorter gaps are not
 verified on transistors, and a review model loses the sync for gaps up to
 about 0.8 ms at ss_cold.
 
@@ -120,7 +131,10 @@ about 0.8 ms at ss_cold.
 
 | File | Content |
 |---|---|
-| doc/decoder.rst | frame, decoder, ports and its testbench |
+| doc/datasheet.rst | the datasheet: pins, frame, characteristics over the corners, curves, coil sizing and known limits |
+| doc/decoder.rst | frame, decoder, correlator, ports and their testbenches |
+| doc/model.rst | the Verilog-A model, its parameters and its records |
+| doc/flow.rst | the logic's pass through the OpenROAD flow |
 | doc/wcd.rst | the worst-case-distance analysis and the resize it led to |
 | doc/hw_ref.rst | the current reference |
 | doc/layout.rst | the drawn core, its floorplan and matching |
