@@ -223,14 +223,11 @@ def plot_all():
         analog.grid(True, alpha=0.3)
         save(figure, "startup.png")
 
-    bits = ROOT / "model" / "records" / "bits_vs_amplitude.csv"
+    bits = ROOT / "model" / "records" / "amplitude.csv"
     if bits.exists():
-        rows = read_csv(bits)
-        keys = list(rows[0].keys())
-        amplitude = next(key for key in keys if key.startswith("amp"))
-        recovered = next(key for key in keys if key.startswith("bits_ok"))
+        rows = [row for row in read_csv(bits) if row["vtank_mv"] and row["bits_ok"]]
         figure, axis = plt.subplots(figsize=(5.5, 3.4))
-        axis.semilogx([float(row[amplitude]) for row in rows], [float(row[recovered]) for row in rows],
+        axis.semilogx([float(row["vtank_mv"]) for row in rows], [float(row["bits_ok"]) for row in rows],
                       marker="o")
         axis.set_xlabel("tank amplitude, peak differential (mV)")
         axis.set_ylabel("bits recovered of 8")
