@@ -12,6 +12,8 @@ from dataclasses import dataclass, field
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+from check_results import load_misses  # noqa: E402
 import extract  # noqa: E402
 import frame  # noqa: E402
 import measure  # noqa: E402
@@ -232,21 +234,6 @@ def carrier_mv(case, data):
     return 1e3 * max(abs(value) for value in measure.window(data["time"], data["vtank"], begin, end))
 
 
-def load_misses(path):
-    misses = {}
-    if not path.is_file():
-        return misses
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if len(fields) < 2:
-            raise WakeError(f"{path}:{number}: a listed miss needs a reason")
-        misses[fields[0]] = fields[1]
-    return misses
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", help="a model file already extracted at this corner; by default it is extracted")
@@ -259,7 +246,10 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         if not COSIM.is_file():
             raise WakeError(f"{COSIM.relative_to(ROOT)} is missing; run make cosim")
-        misses = load_misses(MISSES)
+        try:
+            misses = load_misses(MISSES)
+        except ValueError as problem:
+            raise WakeError(str(problem)) from None
         selected = [case for case in cases() if not args.only or case.name in args.only]
         if not selected:
             raise WakeError("no case selected")
