@@ -164,7 +164,346 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 1.98 V, 105 C, resistors and capacitors low).
 
 .. datasheet table: written by tools/datasheet_table.py
+
+Run: ``signoff run signoff/homingwake.toml`` on commit 23a6d78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - 8-bit Manchester pattern recovered at 3 mV, typical
+     - tt, amp_mv=3
+     - 
+     - 8
+     - 
+     - bits
+     - at least 8
+     - extracted core
+   * - All 8 bits recovered at 3 mV peak differential, extracted core
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 8
+     - 8
+     - 8
+     - bits
+     - at least 8
+     - extracted core
+   * - All 8 bits recovered at 300 mV peak differential
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 8
+     - 8
+     - 8
+     - bits
+     - at least 8
+     - extracted core
+   * - Listening current, analog blocks
+     - tt
+     - 
+     - 6.651
+     - 
+     - uA
+     - at most 12
+     - extracted core
+   * - Power-down current, analog blocks
+     - tt
+     - 
+     - 0.5905
+     - 
+     - nA
+     - at most 50
+     - extracted core
+   * - Power-down current at 105 C, fast (stretch)
+     - ff_hot
+     - 117.6
+     - 
+     - 117.6
+     - nA
+     - at most 300
+     - extracted core
+   * - Enable to settled threshold and first valid slicer edge
+     - ff_hot, ss_cold, tt
+     - 93.89
+     - 113.1
+     - 147
+     - us
+     - at most 150
+     - extracted core
+   * - Reference start-up from all nodes at 0 V (self-biased block)
+     - ff_hot, ss_cold, tt
+     - 6.32
+     - 7.48
+     - 9.14
+     - us
+     - at most 50
+     - extracted core
+   * - Slicer toggles correctly on a 3 mV four-bit burst, 19 of 20 samples
+     - ss_cold
+     - 1
+     - 
+     - 1
+     - share
+     - at least 0.95
+     - extracted core
+   * - Model sensitivity against transistors, bisection on the burst
+     - tt
+     - 
+     - 0
+     - 
+     - dB
+     - at most 1.5
+     - model against extracted core
+   * - 8 bits recovered at 1.5 mV, typical (stretch)
+     - tt, amp_mv=1.5
+     - 
+     - 0
+     - 
+     - bits
+     - at least 8
+     - extracted core
+   * - Self-checking bench on the model: 16-bit identifier, wake pin, wrong identifiers
+     - tt
+     - 
+     - 0
+     - 
+     - cases
+     - at most 0
+     - model with the RTL in d_cosim
+   * - Reset test in Icarus: unknown outputs after reset
+     - tt
+     - 
+     - 0
+     - 
+     - outputs
+     - at most 0
+     - RTL in Icarus
+   * - Stock OpenROAD flow: routing and DRC violations
+     - tt
+     - 
+     - 0
+     - 
+     - violations
+     - at most 0
+     - routed gate-level netlist
+   * - Worst setup and hold slack at the slow corner, 5% derate
+     - tt
+     - 
+     - 0.761
+     - 
+     - ns
+     - at least 0
+     - routed gate-level netlist
+   * - Worst setup and hold slack at the fast corner, 5% derate
+     - tt
+     - 
+     - 0.1593
+     - 
+     - ns
+     - at least 0
+     - routed gate-level netlist
+   * - 4 payload bits led by the pair 00, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits led by the pair 00, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits led by the pair 01, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits led by the pair 01, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits led by the pair 11, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits led by the pair 11, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits of a 3 mV frame that follows another after 2 ms of idle
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits of a 3 mV frame that starts 2.5 ms after a 300 mV frame
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 4
+     - 4
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits at 3 mV with the slicer's offset moved by plus 3 sigma
+     - ff_hot, amp_mv=3
+     - 4
+     - 
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - 4 payload bits at 3 mV with the slicer's offset moved by minus 3 sigma
+     - ff_hot, amp_mv=3
+     - 4
+     - 
+     - 4
+     - bits
+     - at least 4
+     - extracted core
+   * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
+     - ff_hot, amp_mv=3
+     - 2.186
+     - 
+     - 2.186
+     - mV
+     - at most 3
+     - extracted core
+   * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
+     - ff_hot, amp_mv=300
+     - 4.63
+     - 
+     - 4.63
+     - mV
+     - at most 3
+     - extracted core
+   * - Burst sensitivity on the model, its prediction of the 3 mV headline
+     - tt
+     - 
+     - 1.652
+     - 
+     - mV
+     - at most 3
+     - model against extracted core
+
 .. end of datasheet table
+
+The continuous figures behind those rows come from the same run, read from
+each bench's own output in its run folder. They are from the extracted core
+unless the source says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ss_cold
+     - tt
+     - ff_hot
+     - Unit
+     - Bench
+   * - Slicer margin, 8-bit frame at 3 mV
+     - 9.84
+     - 11.86
+     - 8.63
+     - mV
+     - chain
+   * - Slicer margin, 8-bit frame at 300 mV
+     - 22.56
+     - 25.10
+     - 27.42
+     - mV
+     - chain
+   * - Idle margin, no carrier
+     - 9.28
+     - 10.87
+     - 14.00
+     - mV
+     - chain at 3 mV
+   * - ENV step at 3 mV
+     - 41.9
+     - 50.3
+     - 54.5
+     - mV
+     - core_step (signoff/core.toml)
+   * - Burst sensitivity, 4 bits after an idle interval
+     -
+     - 1.65
+     -
+     - mV
+     - model_sens (transistors)
+   * - Burst margin at 3 mV, least of 20 mismatch samples
+     - 3.05
+     -
+     -
+     - mV
+     - burst
+   * - Listening current
+     -
+     - 6.65
+     - 10.32
+     - uA
+     - supply
+   * - Power-down current
+     -
+     - 0.59
+     - 117.6
+     - nA
+     - supply
+   * - Reference current
+     - 0.084
+     - 0.122
+     - 0.174
+     - uA
+     - refstart
+   * - Reference start-up
+     - 9.14
+     - 7.48
+     - 6.32
+     - us
+     - refstart
+   * - Settling after EN (t_settle)
+     - 106.1
+     - 75.3
+     - 54.3
+     - us
+     - startup
+   * - First valid edge after the carrier (t_first)
+     - 40.9
+     - 37.8
+     - 39.6
+     - us
+     - startup
+   * - WAKE after the last payload bit
+     -
+     - 427
+     -
+     - us
+     - wake (model with the RTL)
 
 Curves
 ------
@@ -238,7 +577,24 @@ least 2.5 ms between a strong frame and a weak one.
 Known limits
 ------------
 
-The rows that are not met, and every part still open, stand in
-signoff/pending with their figures. At the time of the run above they are:
+Every row that is not met, and every check still open, stands in
+signoff/pending with its figure. The ones that bear on using the IP are
+these.
 
-KNOWN_LIMITS
+- ENV ripple at 250 kHz reaches 4.63 mV peak-to-peak at ff_hot and 300 mV
+  (chain, extracted core), above the 3 mV that the slicer's budget allows.
+  All 8 bits are still recovered there at every corner.
+- The time from EN to RDY and the first valid edge is 147 us at ss_cold on
+  nominal devices, 3 us inside the 150 us limit. The precharge timer's
+  current moves it by about 5 % a sigma, and it has not been run with
+  mismatch samples.
+- A weak frame is recovered 2.5 ms after a strong one. Shorter gaps are not
+  verified.
+- The decoder drops a frame when glitches fall next to both edges of one
+  like-edge interval and move them apart by more than half a half-bit
+  (8 listed cases of its testbench).
+- The worst-case distance of the burst margin (β = 3.08 at ss_cold) and
+  Monte Carlo disagree at 2.3 mV, where the deck's window latch can change
+  state on a time step (doc/wcd.rst).
+- The Verilog-A model has no offsets or mismatch, and its ENV step is
+  11 to 14 % above the transistors' from 30 mV up (doc/model.rst).

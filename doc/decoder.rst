@@ -241,7 +241,7 @@ a listed miss.
      - Caught by
    * - decoder_split
      - the split between 2 and 3 half-bits moved above 3 half-bits
-     - tb_manchester, tb_correlator, wake_tt
+     - tb_manchester, tb_correlator, logic_wake
    * - decoder_gap_sync
      - the sync accepted without the rise 4 half-bits before it
      - tb_manchester

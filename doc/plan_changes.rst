@@ -22,6 +22,11 @@ Frame and decoder
   after the rising edge before it, which an idle gap between frames never
   gives. Every sync restarts the decoding, and the first payload bits are
   placed by their distance in half-bits from the sync's edges.
+- The correlator compares the 16 payload bits with ID only after 12 clocks
+  (366 us) with no further bit, so that a frame of 17 or more bits raises no
+  WAKE. WAKE therefore rises about 0.43 ms after the last payload bit (wake
+  bench, model). RDY reaches the decoder and the correlator through its own
+  two-flop synchroniser in hw_logic.
 
 Gain and detector
 -----------------

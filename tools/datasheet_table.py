@@ -94,9 +94,11 @@ def main():
             low = high = ""
         typ = f"{typical[0]:.4g}" if len(typical) == 1 else ""
         corners = sorted({corner for corner, _, _ in entries})
-        source = SOURCES.get(bench) or entries[0][2].get("netlist", "")
+        # signoff calls the mix of the extracted hw_core and the other blocks' schematics "schematic"
+        netlist = entries[0][2].get("netlist", "")
+        source = SOURCES.get(bench) or ("extracted core" if netlist == "schematic" else netlist)
         where = ", ".join(corners) + (f", {condition}" if condition else "")
-        label = about + (" (stretch)" if stretch else "")
+        label = about + (" (stretch)" if stretch and "stretch" not in about else "")
         lines += [f"   * - {label}", f"     - {where}", f"     - {low}", f"     - {typ}", f"     - {high}",
                   f"     - {unit}", f"     - {limit}", f"     - {source}"]
 
