@@ -53,7 +53,7 @@ wcd-table:
 
 # Rerun the benches behind the datasheet's curves and redraw them
 datasheet-curves: layout model
-	$(PYTHON) tools/datasheet_plots.py env supply startup plot
+	$(PYTHON) tools/datasheet_plots.py env supply startup recover plot
 
 # Write the datasheet's table of characteristics from the last whole run
 datasheet-table:

@@ -1,4 +1,4 @@
-chain_recover: a 300 mV frame, 2.5 ms of idle, and the judged frame at amp_mv
+chain_recover: a 300 mV frame, gap_ms of idle, and the judged frame at amp_mv
 .include $ROOT/benches/tank.spice
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
@@ -8,13 +8,15 @@ chain_recover: a 300 mV frame, 2.5 ms of idle, and the judged frame at amp_mv
 .param emf = {amp_mv*1e-3/20*1.19}
 .param emf_first = {300*1e-3/20*1.19}
 .csparam tstop = 8.6m
+.param gap_ms = 2.5
 .csparam slicer_shift = 0
 
 * frame 0xB of four bits at 300 mV from 300 us, then 2.5 ms of idle, then the judged frame 0x4
 * of four bits from 5.55 ms. The idle is the recovery time that the README states after a
-* strong frame.
+* strong frame. A shorter gap_ms delays the strong frame, so the judged frame keeps its place
+* (make recover-sweep).
 * envelope line typed out by benches/frame.py 0xB --bits 4 --start 300e-6
-vmodf modf 0 pwl(0 0 299.5u 0 300.5u 1 424.5u 1 425.5u 0 674.5u 0 675.5u 1 924.5u 1 925.5u 0 1174.5u 0 1175.5u 1 1299.5u 1 1300.5u 0 1674.5u 0 1675.5u 1 2049.5u 1 2050.5u 0 2174.5u 0 2175.5u 1 2424.5u 1 2425.5u 0 2674.5u 0 2675.5u 1 2799.5u 1 2800.5u 0 2924.5u 0 2925.5u 1 3049.5u 1 3050.5u 0)
+vmodf modf 0 pwl(0 0 299.5u 0 300.5u 1 424.5u 1 425.5u 0 674.5u 0 675.5u 1 924.5u 1 925.5u 0 1174.5u 0 1175.5u 1 1299.5u 1 1300.5u 0 1674.5u 0 1675.5u 1 2049.5u 1 2050.5u 0 2174.5u 0 2175.5u 1 2424.5u 1 2425.5u 0 2674.5u 0 2675.5u 1 2799.5u 1 2800.5u 0 2924.5u 0 2925.5u 1 3049.5u 1 3050.5u 0) td={(2.5-gap_ms)*1e-3}
 * envelope line typed out by benches/frame.py 0x4 --bits 4 --start 5550e-6
 vmod mod 0 pwl(0 0 5549.5u 0 5550.5u 1 5674.5u 1 5675.5u 0 5924.5u 0 5925.5u 1 6174.5u 1 6175.5u 0 6424.5u 0 6425.5u 1 6549.5u 1 6550.5u 0 6924.5u 0 6925.5u 1 7424.5u 1 7425.5u 0 7674.5u 0 7675.5u 1 7924.5u 1 7925.5u 0 8049.5u 0 8050.5u 1 8174.5u 1 8175.5u 0)
 

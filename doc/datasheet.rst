@@ -513,8 +513,8 @@ file beside it names (`make datasheet-curves`).
 
 .. figure:: datasheet/env_vs_amplitude.png
 
-   ENV step against the tank amplitude at ss_cold, tt and ff_hot (bench_front,
-   extracted core, doc/datasheet/env_vs_amplitude.csv).
+   ENV step against the tank amplitude at ss_cold, tt and ff_hot (core_step of
+   signoff/core.toml, extracted core biased by hw_ref, doc/datasheet/env_vs_amplitude.csv).
 
 .. figure:: datasheet/bits_vs_amplitude.png
 

@@ -15,12 +15,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/homingwake.toml"
+CORE_CONFIG = "signoff/core.toml"
 OUT = ROOT / "doc" / "datasheet"
 WORK = ROOT / "build" / "datasheet"
 
 ENV_CORNERS = ["ss_cold", "tt", "ff_hot"]
 ENV_AMPLITUDES_MV = [0.5, 1, 2, 3, 5, 10, 30, 100, 300, 1000]
 SUPPLY_TEMPS_C = [-40, -10, 27, 60, 105]
+RECOVER_GAPS_MS = [0.5, 1.0, 1.5, 2.0]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -41,8 +43,8 @@ def figures(log):
     return values
 
 
-def simulate(bench, corner, out, at=None, schematic=False):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "2"]
+def simulate(bench, corner, out, at=None, schematic=False, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", "2"]
     if at:
         command += ["--at", at]
     if schematic:
@@ -93,16 +95,16 @@ def run_env():
     amplitudes = ",".join(f"{value:g}" for value in ENV_AMPLITUDES_MV)
     for corner in ENV_CORNERS:
         out = WORK / f"env_{corner}"
-        commands.append(simulate("bench_front", corner, out, at=f"amp_mv={amplitudes}"))
+        commands.append(simulate("core_step", corner, out, at=f"amp_mv={amplitudes}", config=CORE_CONFIG))
         for amplitude in ENV_AMPLITUDES_MV:
-            values = figures(run_folder(out, "bench_front", corner, "amp_mv", amplitude) / "run.log")
-            for name in ("env_step_mv", "vtank_mv", "ripple_mv"):
+            values = figures(run_folder(out, "core_step", corner, "amp_mv", amplitude) / "run.log")
+            for name in ("env_step_mv", "vtank_mv", "env_idle_mv"):
                 if name not in values or math.isnan(values[name]):
                     sys.exit(f"datasheet: {name} missing at {corner} amp_mv={amplitude}")
             rows.append([corner, amplitude, f"{values['vtank_mv']:.4g}",
-                         f"{values['env_step_mv']:.4g}", f"{values['ripple_mv']:.4g}"])
+                         f"{values['env_step_mv']:.4g}", f"{values['env_idle_mv']:.4g}"])
     write_csv(OUT / "env_vs_amplitude.csv", "; ".join(commands),
-              ["corner", "amp_mv", "vtank_mv", "env_step_mv", "ripple_mv"], rows)
+              ["corner", "amp_mv", "vtank_mv", "env_step_mv", "env_idle_mv"], rows)
 
 
 def run_supply():
@@ -159,6 +161,26 @@ def run_startup():
         sys.exit("datasheet: the start-up curve is empty")
     note = f"{command}, rerun with wrdata; t_settle_us = {values.get('t_settle_us', float('nan')):.4g}"
     write_csv(OUT / "startup.csv", note, ["time_us"] + names, rows)
+
+
+def run_recover():
+    out = WORK / "recover"
+    gaps = ",".join(f"{value:g}" for value in RECOVER_GAPS_MS)
+    command = simulate("chain_recover", ",".join(ENV_CORNERS), out, at=f"gap_ms={gaps}")
+    folder = out / "spec" / "chain_recover"
+    rows = []
+    for corner in ENV_CORNERS:
+        for gap in RECOVER_GAPS_MS:
+            runs = [run for run in folder.iterdir() if run.name.startswith(corner + "_")
+                    and any(part == f"{gap}" or part == f"{gap:g}" for part in run.name.split("_"))]
+            if len(runs) != 1:
+                sys.exit(f"datasheet: expected one chain_recover run at {corner} gap_ms={gap}, found {len(runs)}")
+            values = figures(runs[0] / "post.log")
+            for name in ("bits_ok", "margin_mv"):
+                if name not in values:
+                    sys.exit(f"datasheet: {name} missing at {corner} gap_ms={gap}")
+            rows.append([corner, gap, int(values["bits_ok"]), f"{values['margin_mv']:.4g}"])
+    write_csv(OUT / "recover_gap.csv", command, ["corner", "gap_ms", "bits_ok", "margin_mv"], rows)
 
 
 # Plots
@@ -239,7 +261,7 @@ def plot_all():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("steps", nargs="+", choices=["env", "supply", "startup", "plot"])
+    parser.add_argument("steps", nargs="+", choices=["env", "supply", "startup", "recover", "plot"])
     arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     WORK.mkdir(parents=True, exist_ok=True)
@@ -250,6 +272,8 @@ def main():
             run_supply()
         elif step == "startup":
             run_startup()
+        elif step == "recover":
+            run_recover()
         else:
             plot_all()
 
