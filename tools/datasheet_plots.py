@@ -23,6 +23,7 @@ ENV_CORNERS = ["ss_cold", "tt", "ff_hot"]
 ENV_AMPLITUDES_MV = [0.5, 1, 2, 3, 5, 10, 30, 100, 300, 1000]
 SUPPLY_TEMPS_C = [-40, -10, 27, 60, 105]
 RECOVER_GAPS_MS = [0.5, 1.0, 1.5, 2.0]
+JOBS = 2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -44,7 +45,7 @@ def figures(log):
 
 
 def simulate(bench, corner, out, at=None, schematic=False, config=CONFIG):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", "2"]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(JOBS)]
     if at:
         command += ["--at", at]
     if schematic:
@@ -262,7 +263,9 @@ def plot_all():
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("steps", nargs="+", choices=["env", "supply", "startup", "recover", "plot"])
+    parser.add_argument("--jobs", type=int, default=JOBS, help="cores for each signoff sim")
     arguments = parser.parse_args()
+    globals()["JOBS"] = arguments.jobs
     OUT.mkdir(parents=True, exist_ok=True)
     WORK.mkdir(parents=True, exist_ok=True)
     for step in arguments.steps:
