@@ -27,8 +27,8 @@ another set of sources with the same top, give them with ``--rtl FILE ...``.
 Detailed routing uses a fixed seed (``OR_SEED``), so a second run on the same
 sources gives the same layout and the same figures.
 
-The flow's ``make lvs`` is not run, because the KLayout LVS deck of sky130hd
-fails on the cells' CDL as installed. The script says so in its output.
+The flow's ``make lvs`` is not run, because it fails as installed on these
+machines. The script says so in its output.
 
 The script prints these figures, and exits non-zero when the flow fails, a
 report or log is missing, or a figure cannot be read.

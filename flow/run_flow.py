@@ -227,7 +227,7 @@ def main():
         shutil.rmtree(run_dir / folder, ignore_errors=True)
     say("sources: " + " ".join(str(path.relative_to(ROOT)) if path.is_relative_to(ROOT)
                                else str(path) for path in sources))
-    say("make lvs is left out: the flow's KLayout LVS deck fails on sky130hd as installed")
+    say("make lvs is left out: it fails as installed on these machines")
 
     # Run the flow, then read and time its result
     start = time.monotonic()
