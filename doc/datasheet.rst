@@ -568,11 +568,37 @@ Recovery after a strong frame
 After a strong frame, PK holds the frame's peak and decays slowly. About
 1 ms after the last DOUT fall (1.07 ms at tt in bench_pre, schematic) the
 idle timer re-arms FAST and ties PK and THR to ENV again, so a weak frame can
-follow. A 3 mV frame that starts 2.5 ms after the end of a 300 mV frame is
-recovered at tt, ss_cold and ff_hot (row recover_3mv, extracted core).
-Shorter gaps have not been run on transistors, and a review model lost the
-sync of the weak frame for gaps up to about 0.8 ms at ss_cold. Leave at
-least 2.5 ms between a strong frame and a weak one.
+follow. The table gives the payload bits of a 3 mV frame (4 bits) that
+starts a given idle gap after the end of a 300 mV frame (chain_recover with
+gap_ms swept, extracted core, doc/datasheet/recover_gap.csv). The 2.5 ms gap
+is the CI row recover_3mv, met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 0.5 ms
+     - 0 bits
+     - 0 bits
+     - 0 bits
+   * - 1.0 ms
+     - 0 bits
+     - 4 bits, margin 8.4 mV
+     - 4 bits, margin 15.6 mV
+   * - 1.5 ms
+     - 4 bits, margin 4.3 mV
+     - 4 bits, margin 12.6 mV
+     - 4 bits, margin 11.2 mV
+   * - 2.0 ms
+     - 4 bits, margin 11.6 mV
+     - 4 bits, margin 11.8 mV
+     - 4 bits, margin 11.1 mV
+
+Leave at least 2 ms between a strong frame and a weak one. At 1.5 ms the
+weak frame is still recovered at ss_cold, but with little margin.
 
 Known limits
 ------------
@@ -585,11 +611,11 @@ these.
   (chain, extracted core), above the 3 mV that the slicer's budget allows.
   All 8 bits are still recovered there at every corner.
 - The time from EN to RDY and the first valid edge is 147 us at ss_cold on
-  nominal devices, 3 us inside the 150 us limit. The precharge timer's
-  current moves it by about 5 % a sigma, and it has not been run with
-  mismatch samples.
-- A weak frame is recovered 2.5 ms after a strong one. Shorter gaps are not
-  verified.
+  nominal devices, 3 us inside the 150 us limit. With 20 mismatch samples
+  at ss_cold it ranges from 129 to 294 us, and 10 of the 20 take longer
+  than 150 us, because ENV can leave the precharge a few millivolts away
+  from its listening value and THR, released with it, then settles slowly.
+  Allow 300 us from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).

@@ -143,9 +143,10 @@ After a frame ends, the idle timer re-arms FAST about 1 ms after the last
 DOUT fall (1.07 ms at tt in bench_pre, schematic), and from then on THR relaxes
 with tau_t/4 and PK is tied to its follower copy of ENV. A 3 mV frame that
 starts 2.5 ms after the end of a 300 mV frame is recovered with all 4 of its
-payload bits at tt, ss_cold and ff_hot (chain_recover, extracted core). Shorter gaps are not
-verified on transistors, and a review model loses the sync for gaps up to
-about 0.8 ms at ss_cold.
+payload bits at tt, ss_cold and ff_hot (row recover_3mv, extracted core). A
+sweep of the gap (`make datasheet-curves`, doc/datasheet/recover_gap.csv)
+recovers it after 1.0 ms at tt and ff_hot and after 1.5 ms at ss_cold, where
+the margin is 4.3 mV, so the recovery time to allow is 2 ms.
 
 ## Documents
 
