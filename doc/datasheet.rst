@@ -615,7 +615,7 @@ these.
   at ss_cold it ranges from 129 to 294 us, and 10 of the 20 take longer
   than 150 us, because ENV can leave the precharge a few millivolts away
   from its listening value and THR, released with it, then settles slowly.
-  Allow 300 us from EN before the first frame.
+  Allow about 350 us from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).
