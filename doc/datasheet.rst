@@ -5,8 +5,9 @@ homingwake is a 125 kHz wake-up receiver hard macro in SKY130, built with
 the 1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. It takes the
 on-off-keyed carrier of an LF coil, Manchester coded at 4 kbit/s, and raises
 WAKE when a frame carries the 16-bit identifier that is set on its pins. It
-listens at about 6 uA and sleeps at about 1 nA at 27 C, and it recovers every
-bit of a frame from 3 mV peak differential at the tank to beyond 300 mV.
+listens at 6.7 uA and sleeps at 0.6 nA at tt, 1.8 V and 27 C, and it recovers
+every bit of a frame from 3 mV peak differential at the tank to 300 mV at
+every corner.
 
 The macro has two parts. hw_rx is the analog receiver (reference, two gain
 stages, envelope detector, slicer and precharge), and hw_logic is the
@@ -557,8 +558,10 @@ higher Q raises the sensitivity but slows the envelope, and the decoder
 needs each half-bit's edge within about 60 us of its place.
 
 The largest amplitude judged is 300 mV at the tank (all 8 bits at every
-corner). Above that the first stage clips, and the benches show ENV still
-rising at 1 V (the ENV curve above). The input pins are the gates of the
+corner). Above that the first stage clips, and ENV still rises at 1 V (the
+ENV curve above). The model recovers all 8 bits from 2.3 mV to 1.17 V at the
+tank at tt (model/records/amplitude.csv), which has not been run on
+transistors above 300 mV. The input pins are the gates of the
 first stage and are protected only by the kit's device limits, so keep the
 tank within the supply rails.
 
