@@ -601,7 +601,10 @@ is the CI row recover_3mv, met at every corner.
      - 4 bits, margin 11.1 mV
 
 Leave at least 2 ms between a strong frame and a weak one. At 1.5 ms the
-weak frame is still recovered at ss_cold, but with little margin.
+weak frame is still recovered at ss_cold, but with little margin. Two frames
+of equal strength 2 ms apart are both recovered at 3 mV (row second_frame)
+and at 300 mV (chain_second at 300 mV, run once outside CI, margins of 23.1
+to 28.8 mV over the corners).
 
 Known limits
 ------------
