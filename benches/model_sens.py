@@ -15,9 +15,6 @@ import extract  # noqa: E402
 BURST = ROOT / "benches" / "burst.spice"
 MEASURE = ["python3", str(ROOT / "benches" / "measure.py"), "burst", "--payload", "0x5", "--bits", "4",
            "--start", "600e-6"]
-# the burst deck's slicer nodes and their nets in the model's subcircuit
-MODEL_NODES = {"xrx.xslicer.thr": "xrx.thr", "xrx.xslicer.ea": "xrx.ea", "xrx.xslicer.pk": "xrx.pk",
-               "xrx.xslicer.mok": "xrx.mok", "xrx.xslicer.pok": "xrx.pok"}
 FIRST_GUESS_MV = 2.0
 MODEL_RESOLUTION_DB = 0.02
 XTOR_RESOLUTION_DB = 0.12
@@ -37,46 +34,29 @@ def db(ratio):
     return 20 * math.log10(ratio)
 
 
-def burst_text():
+def burst_text(amp_mv):
+    """The burst deck in its $ROOT form, at the given amplitude."""
     text = BURST.read_text()
     for line in (".include $ROOT/cells/hw_core.spice", ".param amp_mv=3", "xrx vdd 0 en inp inn vcm dout rdy hw_rx"):
         if line not in text:
             raise BenchError(f"{BURST} no longer has the line {line!r}")
-    return text.replace("$ROOT", str(ROOT))
-
-
-def transistor_deck(amp_mv, header, netlist):
-    text = burst_text()
-    # take hw_core, extracted or not, and the other cells from the bench's netlist
-    text = text.replace(f".include {ROOT}/cells/hw_core.spice", f".include {header}\n.include {netlist}")
     return text.replace(".param amp_mv=3", f".param amp_mv={amp_mv:.6g}")
 
 
+def transistor_deck(amp_mv, header, netlist):
+    # take hw_core, extracted or not, and the other cells from the bench's netlist
+    text = burst_text(amp_mv).replace(".include $ROOT/cells/hw_core.spice", f".include {header}\n.include {netlist}")
+    return text.replace("$ROOT", str(ROOT))
+
+
 def model_deck(amp_mv, model_file, vdd):
-    text = burst_text()
-    title, body = text.split("\n", 1)
-    body = body.replace(f".include {ROOT}/cells/hw_core.spice\n", "")
-    body = body.replace(f".include {ROOT}/cells/hw_rx.spice", f".param vdd={vdd}\n.include {model_file}")
-    body = body.replace("xrx vdd 0 en inp inn vcm dout rdy hw_rx", "xrx vdd 0 en inp inn vcm dout rdy hw_rx_model")
-    body = body.replace(".param amp_mv=3", f".param amp_mv={amp_mv:.6g}")
-    for old, new in MODEL_NODES.items():
-        body = body.replace(f"v({old})", f"v({new})")
-    osdi = extract.osdi_line()
-    if osdi:
-        body = body.replace(".control\n", f".control\n{osdi}\n", 1)
-    return f"{title} (model)\n{body}"
+    title, body = burst_text(amp_mv).split("\n", 1)
+    return f"{title} (model)\n{extract.on_model(body, model_file, vdd).replace('$ROOT', str(ROOT))}"
 
 
 def run_burst(folder, deck):
     """Run one burst deck and judge it as the burst bench does. Returns (passed, figures)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "burst.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "burst.sp"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "burst.log").write_text(text)
-    errors = [line.strip() for line in text.splitlines() if extract.ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"{folder}: ngspice failed: {errors[0] if errors else done.returncode}")
+    extract.run_deck(folder, "burst", deck)
     judged = subprocess.run(MEASURE + ["--data", str(folder / "burst.dat")], capture_output=True, text=True)
     if judged.returncode != 0:
         raise BenchError(f"{folder}: measure.py failed: {judged.stderr.strip()}")

@@ -3,7 +3,6 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -36,8 +35,6 @@ WORKERS = 2
 BASE_ID = 0xB4C6
 LEADS = {"00": 0x3A6C, "01": 0x6C3A, "10": 0xA5C3, "11": 0xC35A}
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                        r"unable to open|undefined parameter|no such command|cannot open", re.IGNORECASE)
 
 
 class WakeError(Exception):
@@ -183,15 +180,10 @@ wrdata wake.dat v(wake) v(valid) v(bit) vtank
 
 def simulate(case, model, vdd, osdi, folder):
     work = folder / case.name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(deck(case, model, vdd, osdi))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (work / "run.log").write_text(text)
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit code {done.returncode}"
-        raise WakeError(f"{case.name}: ngspice failed: {detail} (see {work / 'run.log'})")
+    try:
+        extract.run_deck(work, "run", deck(case, model, vdd, osdi))
+    except extract.ExtractError as problem:
+        raise WakeError(str(problem)) from None
     return read_run(case, work / "wake.dat")
 
 

@@ -35,7 +35,10 @@ PASSIVES = {
 SINK_SHARES = (0.5, 0.5, 0.25)
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                        r"unable to open|undefined parameter|no such command", re.IGNORECASE)
+                        r"unable to open|undefined parameter|no such command|cannot open", re.IGNORECASE)
+# the slicer's nodes that benches probe, and the model's nets that stand for them
+MODEL_NODES = {"xrx.xslicer.thr": "xrx.thr", "xrx.xslicer.ea": "xrx.ea", "xrx.xslicer.pk": "xrx.pk",
+               "xrx.xslicer.mok": "xrx.mok", "xrx.xslicer.pok": "xrx.pok"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
@@ -74,25 +77,47 @@ def osdi_line():
     return f"pre_osdi {OSDI}"
 
 
-def simulate(folder, name, body):
-    """Run one deck in its own folder and return the figures that it printed."""
-    work = folder / name
+def run_deck(work, name, text):
+    """Run one deck in its own folder and return its log; a failed run raises ExtractError."""
     work.mkdir(parents=True, exist_ok=True)
-    deck = work / f"{name}.sp"
-    deck.write_text(f"{name}: model extraction run\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (work / f"{name}.log").write_text(text)
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    (work / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log_text = done.stdout + done.stderr
+    (work / f"{name}.log").write_text(log_text)
+    errors = [line.strip() for line in log_text.splitlines() if ERROR_LINE.search(line)]
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {done.returncode}"
-        raise ExtractError(f"{name} failed: {detail} (see {work / (name + '.log')})")
+        raise ExtractError(f"{work.name}: ngspice failed: {detail} (see {work / (name + '.log')})")
+    return log_text
+
+
+def simulate(folder, name, body):
+    """Run one extraction deck and return the figures that it printed."""
+    text = run_deck(folder / name, name, f"{name}: model extraction run\n{body}\n.end\n")
     figures = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match:
             figures[match[1].lower()] = float(match[2])
     return figures
+
+
+def on_model(deck, model_file, vdd):
+    """A bench deck of hw_rx, in its $ROOT form, with the model in place of the receiver."""
+    for old, new in ((".include $ROOT/cells/hw_core.spice\n", ""),
+                     (".include $ROOT/cells/hw_rx.spice", f".param vdd={vdd}\n.include {model_file}"),
+                     ("xrx vdd 0 en inp inn vcm dout rdy hw_rx\n", "xrx vdd 0 en inp inn vcm dout rdy hw_rx_model\n")):
+        if deck.count(old) != 1:
+            raise ExtractError(f"the deck no longer has exactly one {old.strip()!r}")
+        deck = deck.replace(old, new)
+
+    # Probe the model's own nets where the deck probes the slicer's
+    for old, new in MODEL_NODES.items():
+        deck = deck.replace(f"v({old})", f"v({new})")
+    osdi = osdi_line()
+    if osdi:
+        deck = deck.replace(".control\n", f".control\n{osdi}\n", 1)
+    return deck
 
 
 def need(figures, run, *names):

@@ -18,8 +18,6 @@ BODY = ROOT / "benches" / "chain_body.spice"
 PAYLOAD = "0xB4"
 START = 300e-6
 CARRIER = 125e3
-MODEL_NODES = {"xrx.xslicer.thr": "xrx.thr", "xrx.xslicer.ea": "xrx.ea", "xrx.xslicer.pk": "xrx.pk",
-               "xrx.xslicer.mok": "xrx.mok", "xrx.xslicer.pok": "xrx.pok"}
 
 AMPLITUDES_MV = [1, 1.5, 2, 3, 5, 7, 10, 20, 30, 50, 70, 100, 200, 300, 500, 700, 1000]
 CARRIERS_KHZ = [120, 121, 122, 123, 124, 125, 126, 127, 128, 129, 130]
@@ -44,35 +42,23 @@ def chain_deck(model_file, vdd, amp_mv, carrier, half_bit):
     halves = frame.frame_halves(frame.payload_bits(int(PAYLOAD, 0), 8))
     stop = START + len(halves) * half_bit + 500e-6
 
-    deck = replace_once(deck, ".include $ROOT/cells/hw_core.spice\n", "")
-    deck = replace_once(deck, ".include $ROOT/cells/hw_rx.spice", f".param vdd={vdd}\n.include {model_file}")
     deck = replace_once(deck, ".param amp_mv=3", f".param amp_mv={amp_mv:g}")
     deck = replace_once(deck, ".csparam tstop = 4.2m", f".csparam tstop = {stop:.6g}")
     deck = re.sub(r"(?m)^vmod mod 0 pwl\(.*\)$", f"vmod mod 0 pwl({frame.pwl(halves, START, half_bit)})", deck)
     deck = replace_once(deck, ".include $ROOT/benches/chain_body.spice", body)
 
     deck = replace_once(deck, "2*3.14159265*125e3*time", f"2*3.14159265*{carrier:g}*time")
-    deck = replace_once(deck, "xrx vdd 0 en inp inn vcm dout rdy hw_rx\n",
-                        "xrx vdd 0 en inp inn vcm dout rdy hw_rx_model\n")
-    for old, new in MODEL_NODES.items():
-        deck = deck.replace(f"v({old})", f"v({new})")
-    osdi = extract.osdi_line()
-    if osdi:
-        deck = replace_once(deck, ".control\n", f".control\n{osdi}\n")
-    return deck.replace("$ROOT", str(ROOT))
+    return extract.on_model(deck, model_file, vdd).replace("$ROOT", str(ROOT))
 
 
 def run(case, folder, model_file, vdd):
     name, amp_mv, carrier, half_bit = case
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "chain.sp").write_text(chain_deck(model_file, vdd, amp_mv, carrier, half_bit))
-    done = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=work, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (work / "chain.log").write_text(text)
-    errors = [line.strip() for line in text.splitlines() if extract.ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        return {"status": f"ngspice failed: {errors[0] if errors else done.returncode}"}
+    try:
+        extract.run_deck(work, "chain", chain_deck(model_file, vdd, amp_mv, carrier, half_bit))
+    except extract.ExtractError as problem:
+        return {"status": str(problem)}
     judged = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), "chain", "--payload", PAYLOAD,
                              "--start", f"{START:g}", "--data", str(work / "chain.dat")],
                             capture_output=True, text=True)
