@@ -28,10 +28,11 @@ SOURCES = {
 
 
 def rows_of(config):
-    """Return {row name: (about, limit text, unit, stretch)} from a configuration and its includes."""
+    """Return {row name: (about, limit text, unit, stretch, bench)} from a configuration and its includes."""
     rows = {}
     data = tomllib.loads(config.read_text())
-    for include in [data.get("include", [])] if isinstance(data.get("include"), str) else data.get("include", []):
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
         rows.update(rows_of(ROOT / include))
     for spec in data.get("spec", []):
         limit = []
