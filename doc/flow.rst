@@ -135,7 +135,9 @@ The figures below were printed by::
     signoff sim signoff/homingwake.toml flow
 
 which runs ``python3 flow/run_flow.py`` on hw_logic as it stands in rtl/.
-It took 160 s of wall time and 220 s of CPU.
+It took 160 s of wall time and 220 s of CPU. The whole sign-off run on
+commit 73d71e7 printed the same violations and slacks, since the flow's
+seed is fixed.
 
 .. list-table::
    :header-rows: 1
