@@ -14,7 +14,7 @@ chain_recover: a 300 mV frame, gap_ms of idle, and the judged frame at amp_mv
 * frame 0xB of four bits at 300 mV from 300 us, then 2.5 ms of idle, then the judged frame 0x4
 * of four bits from 5.55 ms. The idle is the recovery time that the README states after a
 * strong frame. A shorter gap_ms delays the strong frame, so the judged frame keeps its place
-* (make recover-sweep).
+* (the recover step of tools/datasheet_plots.py, run by make datasheet-curves).
 * envelope line typed out by benches/frame.py 0xB --bits 4 --start 300e-6
 vmodf modf 0 pwl(0 0 299.5u 0 300.5u 1 424.5u 1 425.5u 0 674.5u 0 675.5u 1 924.5u 1 925.5u 0 1174.5u 0 1175.5u 1 1299.5u 1 1300.5u 0 1674.5u 0 1675.5u 1 2049.5u 1 2050.5u 0 2174.5u 0 2175.5u 1 2424.5u 1 2425.5u 0 2674.5u 0 2675.5u 1 2799.5u 1 2800.5u 0 2924.5u 0 2925.5u 1 3049.5u 1 3050.5u 0) td={(2.5-gap_ms)*1e-3}
 * envelope line typed out by benches/frame.py 0x4 --bits 4 --start 5550e-6
