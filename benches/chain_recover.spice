@@ -12,7 +12,7 @@ chain_recover: a 300 mV frame, gap_ms of idle, and the judged frame at amp_mv
 .csparam slicer_shift = 0
 
 * frame 0xB of four bits at 300 mV from 300 us, then 2.5 ms of idle, then the judged frame 0x4
-* of four bits from 5.55 ms. The idle is the recovery time that the README states after a
+* of four bits from 5.55 ms. The 2.5 ms idle lies above the 2 ms that the README asks for after a
 * strong frame. A shorter gap_ms delays the strong frame, so the judged frame keeps its place
 * (the recover step of tools/datasheet_plots.py, run by make datasheet-curves).
 * envelope line typed out by benches/frame.py 0xB --bits 4 --start 300e-6
