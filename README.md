@@ -54,7 +54,7 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit 73d71e7. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit 76b8396. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Run: `signoff run signoff/homingwake.toml` on commit 73d71e7. hw_core (the gain 
 | peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 4.6305 | mV | ff_hot amp_mv=300 | 2.186 | 4.6305 | missed on the schematic |
 | Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.6516 | mV | tt | 1.6516 | 1.6516 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit 73d71e7, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit 76b8396, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -102,6 +102,9 @@ worst-case distance of the burst margin is 3.08 at ss_cold and 5.17 at
 ff_hot (schematic, doc/wcd.rst). The decoder testbench passes 4387 cases
 and fails 8 listed misses, and the correlator testbench passes 167 cases
 (doc/decoder.rst). doc/datasheet.rst has the figures over the corners.
+`.ci/run` on a clean clone of commit 76b8396 took 29.6 minutes on 8 cores
+(179 CPU-minutes). An earlier run of the same benches on commit 73d71e7 took
+34 minutes (199 CPU-minutes).
 
 ## Running it
 
