@@ -9,14 +9,15 @@ XF0P VDD INP S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XF0N VDD INN S0 S0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * sink half a unit (W=2 L=2 from NB), 50 nA, more than the summing network pushes back at 300 mV
 XK0 S0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hold cap 2 pF, droop about 0.1 V between half-cycles at 50 nA
-XCH0 S0 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* hold cap 3.9 pF, so the sink's I*T/C droop over the 4 us between half-cycles is about 50 mV at tt
+* and 85 mV at ff_hot (72 nA into 3.45 pF), which keeps the 250 kHz sawtooth on ENV under 3 mV
+XCH0 S0 VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * T1 follower pair on the second stage input
 XF1P VDD T1P S1 S1 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF1N VDD T1N S1 S1 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XK1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCH1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCH1 S1 VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * T2 follower pair on the detector input, the tap that sets the step at 3 mV
 * half width at half the sink current, so every pair runs at 12.5 nA/um and ENV does not move when PRE lets go
@@ -24,7 +25,7 @@ XF2P VDD T2P S2 S2 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XF2N VDD T2N S2 S2 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * quarter unit, 25 nA, since the summing network already pulls S2 down
 XK2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCH2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCH2 S2 VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * weighted sum, T2 carries 3/5 (2 Mohm against 6 Mohm for T0 and T1)
 XRS0 S0 ENV VSS sky130_fd_pr__res_xhigh_po w=0.35 l=813

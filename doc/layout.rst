@@ -5,7 +5,7 @@ hw_core is the drawn part of homingwake: the two gain stages of hw_gain and
 the envelope detector of hw_det, with no change to either schematic. The
 layout is written by ``layout/core.py``, a gdstk script of placed rectangles
 and a few helper functions, into ``build/gds/hw_core.gds``. The cell is
-692 µm × 129 µm and holds 327 kit devices, which the LVS merges into the
+705 µm × 138 µm and holds 327 kit devices, which the LVS merges into the
 85 devices of the schematic.
 
 .. image:: layout_core.png
@@ -30,12 +30,12 @@ Column Contents
        summing precharge switches, the power-down clamps and their
        inverter
 10     summing resistors RS0, RS1 and RS2
-11     hold capacitors CH0, CH1 and CH2
-12     filter capacitor CF
+11     hold capacitors CH0 and CH1
+12     filter capacitor CF, with the hold capacitor CH2 above it
 ====== ==============================================================
 
 Each follower pair sits beside the node that it senses rather than in the
-detector. Its source carries a 2 pF hold capacitor, so the long wire is put
+detector. Its source carries a 3.9 pF hold capacitor, so the long wire is put
 on the source, and the coupling nodes T1 and T2 stay short.
 
 Every block brings its nets out to its right on met2. Each net then drops in
@@ -112,7 +112,7 @@ the top plates joined by narrow met4 straps.
 Capacitor Array      Unit (µm)
 ========= ========== =============
 CC        2 × 2      16 × 16
-CH        2 × 2      15.5 × 15.5
+CH        2 × 2      22 × 22
 CF        3 × 3      21 × 21
 ========= ========== =============
 

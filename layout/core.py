@@ -16,7 +16,7 @@ COUPLING_W = COUPLING_L = 32
 
 FOLLOWER = {"0": (4, 1), "1": (4, 1), "2": (2, 1)}
 SINK = {"0": (2, 2), "1": (2, 2), "2": (1, 2)}
-HOLD_W = HOLD_L = 31
+HOLD_W = HOLD_L = 44
 SUM_W = 0.35
 SUM_L = {"0": 813, "1": 813, "2": 271}
 SUM_UNITS = {"0": 12, "1": 12, "2": 4}
@@ -567,13 +567,18 @@ def build(path):
     pins, box = core.sums(x, 0.0)
     x = router.column(pins, box[2] + 1.5) + 3.0
     pins, y = [], 0.0
-    for tap in "012":
+    for tap in "01":
         found, box = core.mim(x, y, HOLD_W, HOLD_SPLIT, "xdet/S" + tap, "VSS")
         pins += found
         y = box[3] + 3.0
     x = router.column(pins, box[2] + 1.5) + 3.0
+
+    # filter, with the T2 hold above it
+    # CH2 stands on CF, because three holds of this size in one column would make the core 29 um taller.
     pins, box = core.mim(x, 0.0, FILTER_W, FILTER_SPLIT, "ENV", "VSS")
-    router.column(pins, box[2] + 1.5)
+    found, hold = core.mim(x, box[3] + 3.0, HOLD_W, HOLD_SPLIT, "xdet/S2", "VSS")
+    pins += found
+    router.column(pins, max(box[2], hold[2]) + 1.5)
 
     bottom = router.channel(-2.0)
     path.parent.mkdir(parents=True, exist_ok=True)

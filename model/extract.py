@@ -25,7 +25,7 @@ PASSIVES = {
     "rsum2": ("res_xhigh_po", "w=0.35 l=271"),
     "rt": ("res_xhigh_po", "w=0.35 l=5420"),
     "rfast": ("res_xhigh_po", "w=0.35 l=1804"),
-    "chold": ("cap_mim_m3_1", "w=31 l=31"),
+    "chold": ("cap_mim_m3_1", "w=44 l=44"),
     "cfilt": ("cap_mim_m3_1", "w=63 l=63"),
     "ct": ("cap_mim_m3_1", "w=112 l=112"),
     "cpk": ("cap_mim_m3_1", "w=100 l=100"),
