@@ -35,10 +35,11 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+save v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done) v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u 1.9m 0 0.5u
 let vtank = v(inp) - v(inn)
 let nobit = 0*v(dout)
 wrdata burst.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) nobit nobit vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+wrdata latch.dat v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)
 .endc
 .end

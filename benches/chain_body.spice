@@ -49,8 +49,9 @@ if slicer_shift ne 0
   let vth_applied = @m.xrx.xslicer.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
   echo "slicer shift applied: $&vth_nominal to $&vth_applied"
 end
-save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+save v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done) v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u $&tstop 0 0.5u
 let vtank = v(inp) - v(inn)
 wrdata chain.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+wrdata latch.dat v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)
 .endc

@@ -10,6 +10,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frame  # noqa: E402
 
 COLUMNS = ["env", "thr", "dout", "bit", "valid", "vtank", "ea", "pk", "mok", "pok"]
+LATCH_COLUMNS = ["fl", "set", "rst", "done"]
+# The window timer's DONE is a slow ramp, and the latch can fall once DONE is part-way up, a
+# fraction of a microsecond before RST crosses half the supply, so that counts as a reset too.
+LATCH_CAUSE = 1e-6
 EDGE_EARLY = 40e-6
 EDGE_LATE = 160e-6
 RUN_TAIL = 20e-6
@@ -277,6 +281,21 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal):
     return result
 
 
+def latch_flips(latch):
+    """Count rises of the window latch with no SET near them, and falls with no RST or end of the window."""
+    time = latch["time"]
+    level = logic_level(latch["fl"])
+    count = 0
+    for moment, direction in crossings(time, latch["fl"], level):
+        near = [index for index, when in enumerate(time) if abs(when - moment) <= LATCH_CAUSE]
+        if direction > 0:
+            caused = any(latch["set"][index] > level for index in near)
+        else:
+            caused = any(latch["rst"][index] > level or latch["done"][index] > level / 2 for index in near)
+        count += 0 if caused else 1
+    return count
+
+
 def describe_trips(trips):
     lines = []
     for path, by_direction in trips.items():
@@ -296,6 +315,8 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=8)
     parser.add_argument("--start", type=float, required=True, help="frame start in seconds")
     parser.add_argument("--data", default=None, help="waveform file (default: $SIGNOFF_DIR/KIND.dat)")
+    parser.add_argument("--latch", default=None, help="window latch file (default: latch.dat beside the waveform file)")
+    parser.add_argument("--no-latch", action="store_true", help="the deck runs the model, which has no window latch")
     parser.add_argument("--rise-mv", type=float, default=10.8, help="nominal rising trip of ENV - THR")
     parser.add_argument("--fall-mv", type=float, default=5.4, help="nominal falling trip of ENV - THR")
     parser.add_argument("--peak-rise-mv", type=float, default=-20.0, help="nominal rising trip of EA - PK")
@@ -305,6 +326,7 @@ def main(argv=None):
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.data or os.path.join(folder, f"{args.kind}.dat")
+    latch_path = args.latch or os.path.join(os.path.dirname(path), "latch.dat")
     burst = args.kind == "burst"
     sent = frame.payload_bits(int(args.payload, 0), args.bits)
     halves = frame.frame_halves(sent, sync=not burst)
@@ -315,6 +337,8 @@ def main(argv=None):
     try:
         data = load(path)
         result = figures(data, halves, args.start, sent, judged_from, burst, nominal)
+        if not args.no_latch:
+            result["latch_flips"] = latch_flips(load(latch_path, LATCH_COLUMNS))
         trips = read_trips(data, judged_span(halves, args.start, judged_from), nominal) if args.show else None
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

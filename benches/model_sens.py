@@ -54,10 +54,11 @@ def model_deck(amp_mv, model_file, vdd):
     return f"{title} (model)\n{extract.on_model(body, model_file, vdd).replace('$ROOT', str(ROOT))}"
 
 
-def run_burst(folder, deck):
+def run_burst(folder, deck, model):
     """Run one burst deck and judge it as the burst bench does. Returns (passed, figures)."""
     extract.run_deck(folder, "burst", deck)
-    judged = subprocess.run(MEASURE + ["--data", str(folder / "burst.dat")], capture_output=True, text=True)
+    judged = subprocess.run(MEASURE + ["--data", str(folder / "burst.dat")] + (["--no-latch"] if model else []),
+                            capture_output=True, text=True)
     if judged.returncode != 0:
         raise BenchError(f"{folder}: measure.py failed: {judged.stderr.strip()}")
     figures = {}
@@ -74,8 +75,8 @@ def run_burst(folder, deck):
 class Search:
     """Bisection in dB for the lowest amplitude that passes the burst, two runs at a time."""
 
-    def __init__(self, name, folder, deck, resolution_db, budget):
-        self.name, self.folder, self.deck = name, folder, deck
+    def __init__(self, name, folder, deck, resolution_db, budget, model=False):
+        self.name, self.folder, self.deck, self.model = name, folder, deck, model
         self.resolution_db, self.budget = resolution_db, budget
         self.runs = 0
         self.results = {}
@@ -87,7 +88,7 @@ class Search:
         self.runs += len(amplitudes)
         with ThreadPoolExecutor(max_workers=2) as pool:
             outcomes = list(pool.map(
-                lambda amp: run_burst(self.folder / f"amp_{amp:.4f}", self.deck(amp)), amplitudes))
+                lambda amp: run_burst(self.folder / f"amp_{amp:.4f}", self.deck(amp), self.model), amplitudes))
         for amp, (passed, figures) in zip(amplitudes, outcomes):
             self.results[amp] = passed
             log(f"{self.name} {amp:.4f} mV: {'pass' if passed else 'fail'}, toggles_ok = {figures['toggles_ok']:g}, "
@@ -137,7 +138,7 @@ def main():
 
         log("searching the model")
         model = Search("model", folder / "model", lambda amp: model_deck(amp, model_file, env["vdd"]),
-                       MODEL_RESOLUTION_DB, 60)
+                       MODEL_RESOLUTION_DB, 60, model=True)
         model_low, model_high = model.narrow(*model.bracket(FIRST_GUESS_MV, 6.0))
         sens_model = math.sqrt(model_low * model_high)
 

@@ -39,6 +39,9 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
 # the slicer's nodes that benches probe, and the model's nets that stand for them
 MODEL_NODES = {"xrx.xslicer.thr": "xrx.thr", "xrx.xslicer.ea": "xrx.ea", "xrx.xslicer.pk": "xrx.pk",
                "xrx.xslicer.mok": "xrx.mok", "xrx.xslicer.pok": "xrx.pok"}
+# the window latch of hw_pre, which the model does not have
+LATCH_SAVES = " v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)"
+LATCH_WRITE = "wrdata latch.dat v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)\n"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 
 
@@ -111,7 +114,11 @@ def on_model(deck, model_file, vdd):
             raise ExtractError(f"the deck no longer has exactly one {old.strip()!r}")
         deck = deck.replace(old, new)
 
-    # Probe the model's own nets where the deck probes the slicer's
+    # Drop the latch probes, and probe the model's own nets where the deck probes the slicer's
+    for old in ("save" + LATCH_SAVES, LATCH_WRITE):
+        if deck.count(old) != 1:
+            raise ExtractError(f"the deck no longer has exactly one {old.strip()!r}")
+    deck = deck.replace("save" + LATCH_SAVES, "save").replace(LATCH_WRITE, "")
     for old, new in MODEL_NODES.items():
         deck = deck.replace(f"v({old})", f"v({new})")
     osdi = osdi_line()

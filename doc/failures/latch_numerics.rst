@@ -30,8 +30,8 @@ DOUT edge (1260 us), and with a maximum step of 0.2 us or with ``trtol=1`` or
 ``trtol=3`` it did not flip. ``xmu=0.4`` stopped the flip but damped the tank
 to 1.3 mV, so it was not used.
 
-Fix
----
+Time tolerance
+--------------
 
 The burst deck, which the distance analysis and the Monte Carlo comparison
 run hundreds of times, runs at ``trtol=1``. That setting also damps the tank
@@ -40,19 +40,40 @@ settings, vtank_fine_mv of the tank_cal bench), so the burst's EMF factor is
 1.031 in place of 1.19 and the tank still carries 3 mV. The chain decks keep
 the default trtol, because it would double their run time in CI; their rows
 are met at every corner, but a flip of this kind in one of them would show
-as a shorter margin rather than a lost bit, and it is listed in
+as a shorter margin rather than a lost bit, and it was listed in
 signoff/pending.
 
-Still open
-----------
+Charge tolerance
+----------------
 
 trtol=1 did not remove the flip. In the distance analysis at ss_cold and
-2.3 mV (``make wcd-mc``), two runs with one device moved by one sigma (a
-gain-stage tail unit and the slicer's bias mirror) had the latch fall from
-its set state at a DOUT edge with RST and SET at 0 V (at 657.8 us and
-777.1 us, within one step of 15 ns, followed by trapezoidal ringing of
-10 mV on both latch nodes). The window then ended hundreds of microseconds
-early or restarted, THR followed ENV at a different rate, and the margin of
-the burst's last carrier run moved by 2 to 4 mV. The same latch can
-therefore flip in any deck that runs hw_pre, and a fix in the circuit or in
-the solver settings has not been found yet.
+2.3 mV, two runs with one device moved by one sigma (a gain-stage tail unit
+and the slicer's bias device) had the latch fall from its set state at a
+DOUT edge with RST and SET at 0 V, at 657.8 us and 777.1 us, and that
+analysis gave those devices 4.4 and 2.1 mV of the margin's gradient.
+
+The burst deck was rerun at that corner and amplitude on the schematic of
+commit 636a33a, with FL, FLB, SET, RST, DONE and RSTB saved, for the nominal
+run and the runs of the 15 largest terms. At the flips the accepted solution
+held FL and FLB both near mid-rail after a 40 ns step, and then rang in the
+trapezoidal way. Every latch node carries about 7 fF, so a full swing is
+about 1e-14 C, which is the default charge tolerance. The step control
+therefore never saw the latch, and the solver was free to take the latch's
+other state in a long step. Even the end of the window in the nominal run
+came 0.1 us before RST rose.
+
+With ``chgtol=1e-15`` no run of the sixteen flipped inside the burst, the
+window ended on RST in most of them, and the margins became smooth (the
+slicer's bias device moved the margin by 0.007 mV in place of 4.4 mV). The
+same setting in the chain deck at ss_cold, tt and ff_hot changed the margin
+by less than 0.07 mV and cost about 15 % more run time. ``chgtol=1e-16``
+behaved the same in the burst deck but stalled the chain deck at tt with
+"timestep too small" on the tank's source branch at 3.32 ms.
+
+Fix
+---
+
+The burst deck and the chain body now run at ``chgtol=1e-15``. The latch
+itself is unchanged, because a static NOR latch with both inputs low holds
+its state. Loading FL and FLB with 100 fF each also stopped the flips inside
+the burst, but left the end of the window early, so it was not used.

@@ -380,8 +380,21 @@ def test_burst_bounce_after_the_last_fall_is_the_shortest_run(tmp_path):
     assert result["shortest_run_us"] == pytest.approx(10.0, abs=1.5)
 
 
+def latch_rows(time, flips=(), resets=(), ends=(), vdd=1.8):
+    """FL set from the start and toggled at each flip time, RST asserted for 2 us at each reset time,
+    DONE at a third of the supply from each end time on."""
+    rows = []
+    for moment in time:
+        state = sum(1 for flip in flips if moment >= flip) % 2 == 0
+        reset = any(0 <= moment - when < 2e-6 for when in resets)
+        done = any(moment >= when for when in ends)
+        rows.append((moment, vdd if state else 0.0, 0.0, vdd if reset else 0.0, vdd / 3 if done else 0.0))
+    return rows
+
+
 def run_main(tmp_path, capsys, rows, *options):
     path = write(tmp_path / "chain.dat", rows)
+    write(tmp_path / "latch.dat", latch_rows([row[0] for row in rows]))
     status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), *options])
     out = capsys.readouterr().out
     printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
@@ -394,7 +407,8 @@ def test_main_prints_every_figure_and_uses_nominal_peak_trips(tmp_path, capsys):
     status, printed = run_main(tmp_path, capsys, rows)
     assert status == 0
     assert set(printed) == {"bits_rx", "bits_ok", "margin_mv", "idle_margin_mv", "env_step_mv",
-                            "run_error_us", "vtank_mv", "ripple_mv", "shortest_run_us"}
+                            "run_error_us", "vtank_mv", "ripple_mv", "shortest_run_us", "latch_flips"}
+    assert printed["latch_flips"] == 0
     # POK never switches, so the on-runs clear the -20 mV default by 20 mV and the mean path's 30 mV
     assert printed["margin_mv"] == pytest.approx(20.0, abs=0.1)
     status, printed = run_main(tmp_path, capsys, rows, "--peak-rise-mv", "-12")
@@ -515,3 +529,36 @@ def test_ripple_needs_points():
     data = {"time": [0.0, 1e-6], "env": [0.4, 0.4]}
     with pytest.raises(measure.MeasureError):
         measure.ripple(data, 0.0, 1e-6)
+
+
+def test_latch_flips_counts_only_changes_without_set_or_reset(tmp_path):
+    print("latch: a change with RST or DONE up within a microsecond is the window's end, one without is a flip")
+    time = [index * 0.25e-6 for index in range(8000)]
+    # the latch falls at 500 us and rises at 700 us with no cause, then RST ends the window at 1000 us
+    rows = latch_rows(time, flips=(500e-6, 700e-6, 1000.5e-6), resets=(1000e-6,))
+    latch = measure.load(write(tmp_path / "latch.dat", rows), measure.LATCH_COLUMNS)
+    assert measure.latch_flips(latch) == 2
+    rows = latch_rows(time, flips=(1000.5e-6,), resets=(1000e-6,))
+    latch = measure.load(write(tmp_path / "latch.dat", rows), measure.LATCH_COLUMNS)
+    assert measure.latch_flips(latch) == 0
+    # a fall next to a SET is still a flip
+    rows = [(row[0], row[1], 1.8 if 1000e-6 <= row[0] < 1001e-6 else 0.0) + row[3:]
+            for row in latch_rows(time, flips=(1000.5e-6,))]
+    latch = measure.load(write(tmp_path / "latch.dat", rows), measure.LATCH_COLUMNS)
+    assert measure.latch_flips(latch) == 1
+    # the latch falls with DONE part-way up and RST still low, which ends the window as well
+    rows = latch_rows(time, flips=(1000.5e-6,), ends=(1000e-6,))
+    latch = measure.load(write(tmp_path / "latch.dat", rows), measure.LATCH_COLUMNS)
+    assert measure.latch_flips(latch) == 0
+
+
+def test_missing_latch_file_fails_unless_the_deck_runs_the_model(tmp_path, capsys):
+    print("command: a deck of the transistors must write latch.dat, the model's deck says it has none")
+    rows = synthetic(frame.frame_halves(BITS), 300e-6, 4.2e-3, bits=BITS)
+    path = write(tmp_path / "chain.dat", rows)
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path)])
+    assert status == 1
+    assert "latch.dat" in capsys.readouterr().err
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), "--no-latch"])
+    assert status == 0
+    assert "latch_flips" not in capsys.readouterr().out

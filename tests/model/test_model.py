@@ -54,7 +54,7 @@ def test_need_missing_figure():
 
 
 def search_with_threshold(monkeypatch, threshold, guess, width_db, resolution_db, budget):
-    def fake_burst(folder, deck):
+    def fake_burst(folder, deck, model):
         amp = float(deck)
         passed = amp >= threshold
         return passed, {"toggles_ok": 1.0 if passed else 0.0, "margin_mv": amp - threshold, "vtank_mv": amp}
@@ -93,4 +93,5 @@ def test_model_deck_swaps_receiver(monkeypatch):
     deck = model_sens.model_deck(2.5, "model.spice", 1.8)
     assert "hw_rx_model" in deck and ".param amp_mv=2.5" in deck
     assert "xslicer" not in deck and "cells/hw_core.spice" not in deck
+    assert "xpre" not in deck and "latch.dat" not in deck
     assert "pre_osdi" in deck
