@@ -9,10 +9,10 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .param emf = {amp_mv*1e-3/20*1.031}
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent.
-* trtol=1 and chgtol=1e-15, because the window latch of hw_pre holds only about 1e-14 C, which the
+* trtol=1 and chgtol=1e-16, because the window latch of hw_pre holds only about 1e-14 C, which the
 * default charge tolerance leaves out of the step control, and a time step across a DOUT edge could
 * then land it in its other state with both inputs low (doc/failures/latch_numerics.rst)
-.options reltol=3e-4 trtol=1 chgtol=1e-15
+.options reltol=3e-4 trtol=1 chgtol=1e-16
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0

@@ -70,10 +70,22 @@ by less than 0.07 mV and cost about 15 % more run time. ``chgtol=1e-16``
 behaved the same in the burst deck but stalled the chain deck at tt with
 "timestep too small" on the tank's source branch at 3.32 ms.
 
+The first distance analysis with ``chgtol=1e-15`` (311 runs at ss_cold and
+2.3 mV, ``make wcd-mc`` on commit 60ecd0f) still had two runs whose latch
+flipped, a summing resistor's head and one gain tail unit, and each moved the
+margin by 2.2 mV. The burst deck now prints latch_flips, the number of
+changes of the latch with no SET, RST or end of the window within 1 us, and
+both runs printed 1. Rerun at ``chgtol=1e-16`` both printed 0, with margins
+within 0.02 mV of the nominal run. A maximum step of 0.1 us also removed
+both flips, but moved every margin by 0.13 mV and cost more run time.
+
 Fix
 ---
 
-The burst deck and the chain body now run at ``chgtol=1e-15``. The latch
+The burst deck runs at ``chgtol=1e-16`` and the chain body at
+``chgtol=1e-15``, where the tank's source branch does not stall. Every chain
+and burst run prints latch_flips, and the rows latch_chain and latch_burst
+hold it at 0 in every chain run and every burst sample at ss_cold. The latch
 itself is unchanged, because a static NOR latch with both inputs low holds
 its state. Loading FL and FLB with 100 fF each also stopped the flips inside
 the burst, but left the end of the window early, so it was not used.
