@@ -1,7 +1,9 @@
 * chain body: supply, tank, receiver, clock and decoder, included by every chain deck
 * tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
 * "timestep too small" on the tank's source branch at default settings
-.options reltol=3e-4 rshunt=1e14
+* chgtol=1e-15 keeps the window latch of hw_pre in the step control, as the burst deck's 1e-16
+* does; 1e-16 stalled the tank's source branch here at tt
+.options reltol=3e-4 rshunt=1e14 chgtol=1e-15
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
@@ -47,8 +49,9 @@ if slicer_shift ne 0
   let vth_applied = @m.xrx.xslicer.xm1.msky130_fd_pr__pfet_01v8_lvt[delvto]
   echo "slicer shift applied: $&vth_nominal to $&vth_applied"
 end
-save v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+save v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done) v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u $&tstop 0 0.5u
 let vtank = v(inp) - v(inn)
 wrdata chain.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
+wrdata latch.dat v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)
 .endc
