@@ -42,6 +42,8 @@ PORTS = "VDD VSS EN INP INN NB VB PRE PRET T1P T1N T2P T2N ENV".split()
 GRID = 0.005
 # Channel tracks sit wide apart to keep the coupling nodes' wiring capacitance low.
 TRACK_PITCH = 2.0
+SWITCHING = {"PRE", "PRET", "EN", "xdet/PDN"}
+SWITCHING_GAP = 4.0
 DUMMY = None
 
 
@@ -500,12 +502,18 @@ class Router:
         self.core, self.drops = core, []
 
     def column(self, pins, x):
-        for index, pin in enumerate(sorted(pins, key=lambda pin: pin.y)):
-            column = x + 0.8 * index
+        # Switching nets drop last, apart from the rest, because a drop beside a hold or ENV
+        # couples the edge of PRET into it.
+        quiet = sorted((pin for pin in pins if pin.net not in SWITCHING), key=lambda pin: pin.y)
+        switching = sorted((pin for pin in pins if pin.net in SWITCHING), key=lambda pin: pin.y)
+        columns = [x + 0.8 * index for index in range(len(quiet))]
+        gap = SWITCHING_GAP if quiet and switching else 0.0
+        columns += [x + 0.8 * len(quiet) + gap + 0.8 * index for index in range(len(switching))]
+        for pin, column in zip(quiet + switching, columns):
             self.core.hline("met2", pin.x - 0.2, column, pin.y, 0.32)
             self.core.via2(column, pin.y)
             self.drops.append((pin.net, column, pin.y))
-        return x + 0.8 * len(pins)
+        return columns[-1] + 0.8 if columns else x
 
     def channel(self, top):
         spans = {}
