@@ -5,7 +5,7 @@ hw_core is the drawn part of homingwake: the two gain stages of hw_gain and
 the envelope detector of hw_det, with no change to either schematic. The
 layout is written by ``layout/core.py``, a gdstk script of placed rectangles
 and a few helper functions, into ``build/gds/hw_core.gds``. The cell is
-705 µm × 138 µm and holds 327 kit devices, which the LVS merges into the
+713 µm × 136 µm and holds 327 kit devices, which the LVS merges into the
 85 devices of the schematic.
 
 .. image:: layout_core.png
@@ -40,8 +40,10 @@ on the source, and the coupling nodes T1 and T2 stay short.
 
 Every block brings its nets out to its right on met2. Each net then drops in
 met3, in a column of drops of its own beside the block, to a met2 track of
-that net in the channel under the blocks. The channel has 11 tracks at a
-2 µm pitch, and nets whose extents do not overlap share a track. There is no
+that net in the channel under the blocks. PRE, PRET, EN and the clamp gate
+drop last, 4 µm apart from the other drops, so that their edges stay off the
+holds and ENV. The channel has 10 tracks at a 2 µm pitch, and nets whose
+extents do not overlap share a track. There is no
 other routing, so you can read any connection off the picture.
 
 Ports

@@ -90,3 +90,13 @@ the shorts then pulls ENV down to 2.77 mV below its listening value at
 before then, so ENV alone sets t_settle. The holds that halve the ripple
 therefore cost about 4 µs of a ready_time that had 3 µs to spare at
 ss_cold.
+
+The drop of the taps at the release was not in the schematic. The same
+deck with the schematic core (3.9 pF holds) showed no step at PRET's fall
+and gave t_settle = 97.8 us. The step came from the layout, where PRET
+coupled about 6 fF into each tap and ENV (doc/failures/pret_coupling.rst).
+With the drops of PRET moved apart, ``signoff sim signoff/homingwake.toml
+startup --corner ss_cold,tt,ff_hot`` on the extracted core of commit
+50e36e0 gave t_ready_us = 145.08 at ss_cold, 107.93 at tt and 91.17 at
+ff_hot, so ready_time is met with the 3.9 pF holds.
+
