@@ -48,7 +48,7 @@ clean:
 
 # Write the committed table of distances before and after the resize
 wcd-table:
-	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json wcd/results/mc/*.json > doc/wcd_table.rst
+	$(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json wcd/results/hold3p9/*.json wcd/results/mc/*.json > doc/wcd_table.rst
 	@echo "wcd-table: doc/wcd_table.rst written"
 
 # Rerun the benches behind the datasheet's curves and redraw them

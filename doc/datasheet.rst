@@ -613,20 +613,18 @@ Every row that is not met, and every check still open, stands in
 signoff/pending with its figure. The ones that bear on using the IP are
 these.
 
-- ENV ripple at 250 kHz reaches 4.63 mV peak-to-peak at ff_hot and 300 mV
-  (chain, extracted core), above the 3 mV that the slicer's budget allows.
-  All 8 bits are still recovered there at every corner.
-- The time from EN to RDY and the first valid edge is 147 us at ss_cold on
-  nominal devices, 3 us inside the 150 us limit. With 20 mismatch samples
-  at ss_cold it ranges from 129 to 294 us, and 10 of the 20 take longer
-  than 150 us, because ENV can leave the precharge a few millivolts away
-  from its listening value and THR, released with it, then settles slowly.
-  Allow about 350 us from EN before the first frame.
+- The time from EN to RDY and the first valid edge is 145 us at ss_cold on
+  nominal devices, 5 us inside the 150 us limit. With 20 mismatch samples
+  at ss_cold it ranges from 125 to 287 us, and 9 of the 20 take longer
+  than 150 us, mostly because a slicer offset delays the first edge at
+  3 mV, and in two samples because ENV and THR settle late after PRET. Allow about
+  300 us from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).
-- The worst-case distance of the burst margin (β = 3.08 at ss_cold) and
-  Monte Carlo disagree at 2.3 mV, where the deck's window latch can change
-  state on a time step (doc/wcd.rst).
+- The worst-case distance of the burst margin (β = 3.28 at ss_cold) is a
+  safe bound rather than a yield estimate. At 2.45 mV it gives Φ(1.19) =
+  0.88 against a Monte Carlo yield of 0.963 ± 0.011, because the margin
+  bends away from its linear model (doc/wcd.rst).
 - The Verilog-A model has no offsets or mismatch, and its ENV step is
   11 to 14 % above the transistors' from 30 mV up (doc/model.rst).

@@ -57,6 +57,12 @@ The runs behind the table:
    * - burst, ss_cold and ff_hot
      - commit f014d4e (peak path, PRET, VB and VCM followers, schematic core)
      - burst deck of that commit (reltol 3e-4, trtol 1, EMF factor 1.031, 3 mV in steady carrier)
+   * - burst, ss_cold and ff_hot, 3.9 pF holds
+     - commit c265767 (hold capacitors at 3.9 pF, schematic core)
+     - burst deck of that commit (as above, and chgtol 1e-16)
+   * - burst at 2.45 mV, ss_cold, against Monte Carlo
+     - commit c265767
+     - the same burst deck at amp_mv = 2.45
 
 The first three rows were made before the peak path and PRET were built, at
 tt only. The burst analyses ran before the tolerance fix and the chain
@@ -70,29 +76,36 @@ against almost every perturbed run, because the slicer's edge timing in the
 chain jumped between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
 The margin has since been redefined (each comparator's trip is the mean of
 its input difference over its own edges), but the chain has not been
-analysed again, so the row is kept as a record only.
+analysed again, so the row is kept as a record only. The chain deck cannot
+yet run the analysis cleanly, because at the default charge tolerance its
+window latch can flip on a time step, and at a tighter one a perturbed run
+stalled (doc/failures/latch_numerics.rst).
 
 Corners
 -------
 
-On the revised circuit the burst margin was analysed at ss_cold and ff_hot,
-310 mismatch parameters and 311 runs at each. The distance analysis runs the
-schematic of every block, hw_core included, because it moves each device of
-the schematic. ss_cold is the worst corner with β = 3.08 (margin 9.13 mV,
-‖g‖ = 2.97 mV), and ff_hot has β = 5.17. The largest terms at ss_cold are the
-slicer's PMOS mirror (xm10 and xm9, 49 % of ‖g‖² together) and the reference
-mirror device xm4 (16 %), and at ff_hot the slicer's input pair and loads.
-The smallest β meets the target of 3 without a further resize, so none was
-made. Note that the margin is thin: one more sigma's worth of mirror
-mismatch would take it below 3, and the 4/4 mirror was kept small to keep
-the DOUT edges fast (see the comments of hw_slicer).
+The burst margin was analysed at ss_cold and ff_hot, 310 mismatch parameters
+and 311 runs at each. The distance analysis runs the schematic of every
+block, hw_core included, because it moves each device of the schematic.
 
-The first analysis at ff_hot on the same circuit gave β = 1.32, with about
+On commit f014d4e (peak path, PRET, VB and VCM followers) ss_cold was the
+worst corner with β = 3.08 (margin 9.13 mV, ‖g‖ = 2.97 mV), and ff_hot had
+β = 5.17. On commit c265767, with the 3.9 pF holds and the burst deck at
+chgtol=1e-16, ss_cold gives β = 3.28 (margin 8.90 mV, ‖g‖ = 2.71 mV) and
+ff_hot β = 4.75. No run of either analysis printed a latch flip. The largest
+terms at ss_cold are the slicer's PMOS mirror (xm10 and xm9, 50 % of ‖g‖²
+together) and the reference mirror device xm4 (24 %), and at ff_hot the
+slicer's input pair and loads. The smallest β meets the target of 3 without
+a further resize, so none was made. Note that the margin is thin: one more
+sigma's worth of mirror mismatch would take it below 3, and the 4/4 mirror
+was kept small to keep the DOUT edges fast (see the comments of hw_slicer).
+
+The first analysis at ff_hot on commit f014d4e gave β = 1.32, with about
 twenty unrelated devices each moving the margin by 3 mV. Those runs had the
 window latch of hw_pre change state on a time step, which is a numerical
 fault of the deck and not of the circuit (doc/failures/latch_numerics.rst).
-The burst deck now runs at trtol=1, and the table holds only the runs after
-that fix.
+The table holds only runs made after the deck ran at trtol=1, and the rows of
+commit c265767 also after the charge tolerance was tightened.
 
 The table below is written by ``make wcd-table`` from the committed result
 files in wcd/results, and each row gives the command that made it.
@@ -103,12 +116,12 @@ Monte Carlo
 -----------
 
 The geometric yield Φ(β) was compared with Monte Carlo at ss_cold, the worst
-corner, at an amplitude of 2.3 mV, where a first run of 20 samples put the
-yield between 80 % and 95 %. ``make wcd-mc`` (MC_AMP=2.3, MC_SAMPLES=300)
-runs the distance analysis at that amplitude and 300 mismatch samples of the
-same burst deck through ``signoff sim --schematic``, then counts the samples
-whose margin meets the bound. The report is
-wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.txt.
+corner, at an amplitude of 2.45 mV, where β is 1.19. ``make wcd-mc``
+(MC_AMP=2.45, MC_SAMPLES=300) runs the distance analysis at that amplitude
+and 300 mismatch samples of the same burst deck through ``signoff sim
+--schematic``, then counts the samples whose margin meets the bound. The
+report is wcd/results/mc/burst.margin_mv.ss_cold.amp2p45.txt, and both runs
+were made on commit c265767.
 
 .. list-table::
    :header-rows: 1
@@ -116,23 +129,32 @@ wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.txt.
    * - Estimate
      - Result
    * - Monte Carlo, 300 samples
-     - 282 meet the bound, Y = 0.940 ± 0.014 (standard error)
+     - 289 meet the bound, Y = 0.963 ± 0.011 (standard error)
    * - Margin over the samples
-     - mean 3.90 mV, standard deviation 2.46 mV, so a Gaussian fit gives
-       Φ(1.58) = 0.943
-   * - Distance analysis at 2.3 mV
-     - β = 0.53 (margin 3.24 mV, ‖g‖ = 6.13 mV), Φ(β) = 0.70
+     - mean 4.72 mV, standard deviation 2.45 mV, so a Gaussian fit gives
+       Φ(1.92) = 0.973
+   * - Distance analysis at 2.45 mV
+     - β = 1.19 (margin 4.43 mV, ‖g‖ = 3.72 mV), Φ(β) = 0.884
+   * - Margin along the worst-case direction
+     - crosses 0 near 1.47 σ, so Φ(1.47) = 0.93
 
 The standard error is under a third of the gap to 1, so the comparison is
-resolved. Monte Carlo and the Gaussian fit of its own margins agree, and the
-distance analysis does not, because its gradient is too long. Two of its
-terms are not smooth: the slicer's bias device xmb (4.4 mV, 52 % of ‖g‖²) and one gain
-tail unit xmt1_03 (2.1 mV) each moved the margin by about a bit edge's worth
-when shifted by one sigma. Those runs had the window latch of hw_pre change
-state on a time step (doc/failures/latch_numerics.rst), which trtol=1 does
-not rule out at 2.3 mV, where ENV crosses the trip points slowly. Without
-those two terms ‖g‖ is about 3.7 mV and β about 0.89, which is still well
-below the fitted 1.58, so the margin is not linear over one sigma at this
-amplitude either, or more terms carry smaller flips. The comparison
-stays open in signoff/pending until the latch's numerical flips are removed
-from the deck.
+resolved, and the distance analysis is pessimistic by 7 standard errors. No
+run of either printed a latch flip, so the difference is not numerical. It
+comes from the margin's curvature. ``make wcd-direction`` moves every
+parameter at once along -g/‖g‖ and runs the bench at each distance
+(wcd/results/mc/burst.margin_mv.ss_cold.amp2p45.direction.txt). The margin
+falls by 2.9 mV per sigma between -1 and +1 sigma, against the 3.72 mV of
+the forward differences, and is still 0.84 mV at the linear worst-case
+point. The margin is the least overdrive over several carrier runs and both
+comparators, so it bends away from its tangent, and a one-sigma forward
+step overstates the slope of the leading terms. The slope along the
+direction is close to the spread of the Monte Carlo margins (2.45 mV). The
+rest of the gap, 0.93 against 0.963, is about three standard errors, and the
+true worst-case point need not lie on the tangent's direction, which was not
+searched. The distance table is therefore a safe bound for this margin
+rather than an estimate of its yield.
+
+An earlier comparison at 2.3 mV, on a deck at the default charge tolerance,
+gave Y = 0.940 ± 0.014 against Φ(0.53) = 0.70, because two runs of its
+distance analysis carried latch flips that added 4.4 and 2.1 mV to ‖g‖.

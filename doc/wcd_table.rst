@@ -12,13 +12,13 @@
      - Command
    * - margin_mv
      - ss_cold (worst)
-     - 3.242
+     - 4.435
      - ≥ 0
-     - 6.135
-     - 0.53
-     - 0.7014
-     - xrx.xslicer.xmb vth (+4.44, 52 %), xrx.xcore.xgain.xmt1_03 vth (+2.13, 12 %), xrx.xref.xm6 vth (+1.77, 8 %)
-     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold --param amp_mv=2.3 --out wcd/results/mc/burst.margin_mv.ss_cold.amp2p3.json``
+     - 3.715
+     - 1.19
+     - 0.8837
+     - xrx.xref.xm6 vth (+2.03, 30 %), xrx.xslicer.xm10 vth (-1.54, 17 %), xrx.xslicer.xm9 vth (+1.49, 16 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold --param amp_mv=2.45 --out wcd/results/mc/burst.margin_mv.ss_cold.amp2p45.json``
    * - margin_mv
      - tt
      - 11.25
@@ -46,6 +46,24 @@
      - 0.9990
      - xrx.xslicer.xm10 vth (-1.59, 29 %), xrx.xslicer.xm9 vth (-1.33, 20 %), xrx.xref.xm4 vth (-1.19, 16 %)
      - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold --out wcd/results/revised/burst.margin_mv.ss_cold.json``
+   * - margin_mv
+     - ss_cold
+     - 8.901
+     - ≥ 0
+     - 2.71
+     - 3.28
+     - 0.9995
+     - xrx.xslicer.xm10 vth (-1.54, 32 %), xrx.xref.xm4 vth (-1.32, 24 %), xrx.xslicer.xm9 vth (-1.15, 18 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold,ff_hot --out wcd/results/hold3p9/burst.margin_mv.json``
+   * - margin_mv
+     - ff_hot
+     - 14.11
+     - ≥ 0
+     - 2.969
+     - 4.75
+     - 1.0000
+     - xrx.xslicer.xm9 vth (-1.25, 18 %), xrx.xslicer.xm2 vth (-1.06, 13 %), xrx.xslicer.xm4 vth (-1.05, 12 %)
+     - ``python3 -m wcd run --bench benches/burst.spice --figure margin_mv --min 0 --corners ss_cold,ff_hot --out wcd/results/hold3p9/burst.margin_mv.json``
    * - margin_mv
      - ff_hot
      - 13.9

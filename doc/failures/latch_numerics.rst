@@ -82,9 +82,14 @@ both flips, but moved every margin by 0.13 mV and cost more run time.
 Fix
 ---
 
-The burst deck runs at ``chgtol=1e-16`` and the chain body at
-``chgtol=1e-15``, where the tank's source branch does not stall. Every chain
-and burst run prints latch_flips, and the rows latch_chain and latch_burst
+The burst deck runs at ``chgtol=1e-16``. The chain body ran at
+``chgtol=1e-15`` for a while, but the distance analysis of the chain margin
+at ss_cold stopped in its eighth run (the reference device xm5 moved by one
+sigma) with "timestep too small" on the tank's source branch at 633 us. The
+same run passed at the default tolerance, at ``chgtol=3e-15``, with
+``method=gear`` and with ``gmin=1e-14``, so the stall is as fragile as the
+flip. The chain body is back at the default tolerance, and the chain margin
+has not been analysed. Every chain and burst run prints latch_flips, and the rows latch_chain and latch_burst
 hold it at 0 in every chain run and every burst sample at ss_cold. The latch
 itself is unchanged, because a static NOR latch with both inputs low holds
 its state. Loading FL and FLB with 100 fF each also stopped the flips inside
