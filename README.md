@@ -131,7 +131,7 @@ the whole sign-off run of both configurations; `.ci/run` calls this):
 for the gm/ID and delay tables in tables/ (tools/gmid_sweep.py, read with
 tools/gmid_lookup.py), `make wcd` runs the worst-case-distance analysis of
 wcd/runs.txt, `make wcd-mc` compares the burst margin's geometric yield
-with Monte Carlo, `make wcd-table` writes the committed table of distances,
+with Monte Carlo, `make wcd-direction` walks its worst-case direction, `make wcd-table` writes the committed table of distances,
 `make crossings` runs the block benches at the range crossings into
 doc/crossings.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
 runs one bench at one corner. `make model` compiles the Verilog-A model,

@@ -33,7 +33,7 @@ The corners come from `signoff/homingwake.limits.toml`. The cells are found in `
 
 Every run is a separate ngspice process in its own folder under `build/wcd/<bench>.<figure>/<corner>/`, with the same header, seed, temperature, supply and `.spiceinit` that signoff uses. The `alter` lines are placed right after `.control`, and each altered value is read back after the alter and again at `.endc`. A crash, an ngspice error, a wall limit (`--timeout`), a missing or garbled figure, or a value that changed during the bench stops the analysis with the run's log named.
 
-`python3 -m wcd table FILE...` writes the RST table of any result files, and `python3 -m wcd yield --passes 19 --samples 20 --beta 1.5` gives the Monte Carlo yield with its standard error sqrt(Y(1-Y)/N) beside Phi(beta).
+`python3 -m wcd table FILE...` writes the RST table of any result files, `python3 -m wcd.direction FILE` walks a one-corner result along -g/|g|, and `python3 -m wcd yield --passes 19 --samples 20 --beta 1.5` gives the Monte Carlo yield with its standard error sqrt(Y(1-Y)/N) beside Phi(beta).
 
 ## Make targets
 
@@ -43,6 +43,8 @@ Every run is a separate ngspice process in its own folder under `build/wcd/<benc
 |---|---|
 | `make wcd-test` | runs `pytest tests/wcd` |
 | `make wcd` | runs every line of `wcd/runs.txt` and writes `WCD_TABLE` (default `wcd/results/wcd_table.rst`) |
+| `make wcd-mc` | runs the burst margin's distance analysis at `MC_AMP` and `MC_SAMPLES` Monte Carlo samples at `MC_CORNER`, and writes their comparison to wcd/results/mc |
+| `make wcd-direction` | runs the bench with every parameter moved together along the worst-case direction of that analysis, and writes the figure against its linear prediction |
 
 Each line of `wcd/runs.txt` holds a bench, a figure, a bound (`min=X` or `max=X`), a comma-separated corner list and, optionally, cell files. `WCD_JOBS` sets the number of ngspice runs at once (default 2).
 
