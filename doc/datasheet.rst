@@ -166,7 +166,7 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 
 .. datasheet table: written by tools/datasheet_table.py
 
-Run: ``signoff run signoff/homingwake.toml`` on commit 76b8396.
+Run: ``signoff run signoff/homingwake.toml`` on commit 657166b.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +229,9 @@ Run: ``signoff run signoff/homingwake.toml`` on commit 76b8396.
      - extracted core
    * - Enable to settled threshold and first valid slicer edge
      - ff_hot, ss_cold, tt
-     - 93.89
-     - 113.1
-     - 147
+     - 91.17
+     - 107.9
+     - 145.1
      - us
      - at most 150
      - extracted core
@@ -389,24 +389,48 @@ Run: ``signoff run signoff/homingwake.toml`` on commit 76b8396.
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=3
-     - 2.186
+     - 1.191
      - 
-     - 2.186
+     - 1.191
      - mV
      - at most 3
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=300
-     - 4.63
+     - 2.788
      - 
-     - 4.63
+     - 2.788
      - mV
      - at most 3
+     - extracted core
+   * - changes of the window latch that no SET, RST or end of the window explains, in the main frame
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 0
+     - 0
+     - 1
+     - flips
+     - at most 0
+     - extracted core
+   * - changes of the window latch that no SET, RST or end of the window explains, in the main frame
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 0
+     - 0
+     - 0
+     - flips
+     - at most 0
+     - extracted core
+   * - changes of the window latch that no SET, RST or end of the window explains, in every burst sample
+     - ss_cold
+     - 0
+     - 
+     - 0
+     - flips
+     - at most 0
      - extracted core
    * - Burst sensitivity on the model, its prediction of the 3 mV headline
      - tt
      - 
-     - 1.652
+     - 1.655
      - 
      - mV
      - at most 3
@@ -428,27 +452,27 @@ unless the source says otherwise.
      - Unit
      - Bench
    * - Slicer margin, 8-bit frame at 3 mV
-     - 9.84
-     - 11.86
-     - 8.63
+     - 9.59
+     - 11.83
+     - 9.78
      - mV
      - chain
    * - Slicer margin, 8-bit frame at 300 mV
-     - 22.56
-     - 25.10
-     - 27.42
+     - 19.29
+     - 24.92
+     - 27.18
      - mV
      - chain
    * - Idle margin, no carrier
-     - 9.28
-     - 10.87
-     - 14.00
+     - 9.92
+     - 11.71
+     - 14.54
      - mV
      - chain at 3 mV
    * - ENV step at 3 mV
-     - 41.9
-     - 50.3
-     - 54.5
+     - 42.0
+     - 50.7
+     - 55.4
      - mV
      - core_step (signoff/core.toml)
    * - Burst sensitivity, 4 bits after an idle interval
@@ -458,7 +482,7 @@ unless the source says otherwise.
      - mV
      - model_sens (transistors)
    * - Burst margin at 3 mV, least of 20 mismatch samples
-     - 3.05
+     - 2.44
      -
      -
      - mV
@@ -488,15 +512,15 @@ unless the source says otherwise.
      - us
      - refstart
    * - Settling after EN (t_settle)
-     - 106.1
-     - 75.3
-     - 54.3
+     - 98.9
+     - 66.2
+     - 49.1
      - us
      - startup
    * - First valid edge after the carrier (t_first)
-     - 40.9
-     - 37.8
-     - 39.6
+     - 46.2
+     - 41.7
+     - 42.1
      - us
      - startup
    * - WAKE after the last payload bit

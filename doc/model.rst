@@ -103,18 +103,18 @@ Parameters
 
 model/extract.py runs four transistor decks at the bench's corner, two at a
 time, and fits the follower slope on the model itself. The values below are
-those at tt (``signoff sim signoff/homingwake.toml model_sens --corner tt``,
-hw_core from its extracted layout, the other blocks from their schematics).
+those at tt from the model_sens run of the whole run of commit 657166b (hw_core
+from its extracted layout, the other blocks from their schematics).
 
 ================ ============= ===================================================
 Parameter        tt            Set by
 ================ ============= ===================================================
-a1, a2           10.38, 11.61  front_ac: gain at 125 kHz (T1/v0, T2/T1), referred
+a1, a2           10.38, 11.59  front_ac: gain at 125 kHz (T1/v0, T2/T1), referred
                                to mid-band through the two corners
 fhp1, fhp2       11.0, 12.4    front_ac: lower -3 dB points
                  kHz
 flp1, flp2       580 kHz,      front_ac: upper -3 dB points
-                 1.05 MHz
+                 1.04 MHz
 vlim1, vlim2     1.03, 1.19 V  front_tran: T1 and T2 amplitude at 300 mV, where
                                both stages are switched fully
 env0             356.1 mV      front_tran: ENV with no carrier
@@ -122,9 +122,9 @@ isink0 to        49.9, 49.9,   front_ac: the NB diode current times 1/2, 1/2
 isink2           24.9 nA       and 1/4
 rsum0 to rsum2   6.00, 6.00,   front_ac: the drawn res_xhigh_po alone at the
                  2.00 MΩ       corner
-chold, cfilt     1.94, 7.98 pF front_ac: the drawn MIM capacitors alone at the
+chold, cfilt     3.90, 7.98 pF front_ac: the drawn MIM capacitors alone at the
                                corner
-nut              38.1 mV       fit: the model's ENV step against the transistors'
+nut              39.1 mV       fit: the model's ENV step against the transistors'
                                (front_tran) from 1 to 300 mV, golden-section search
 x, h             8.54, 5.43 mV slicer: ENV - THR at the DOUT edges on 0.2 mV/µs
                                ramps
@@ -157,24 +157,25 @@ rms. The table gives the ENV step at tt.
 ========== ============ =========
 Amplitude  Transistors  Model
 ========== ============ =========
-0.5 mV     2.53 mV      2.33 mV
-1 mV       8.90 mV      8.61 mV
-2 mV       28.2 mV      27.8 mV
-3 mV       50.8 mV      50.4 mV
-10 mV      183.8 mV     189.0 mV
-30 mV      268.9 mV     305.5 mV
-300 mV     380.3 mV     424.2 mV
+0.5 mV     2.60 mV      2.28 mV
+1 mV       8.73 mV      8.45 mV
+2 mV       27.9 mV      27.6 mV
+3 mV       51.3 mV      50.4 mV
+10 mV      186.7 mV     192.7 mV
+30 mV      271.0 mV     308.9 mV
+300 mV     381.3 mV     425.4 mV
 ========== ============ =========
 
-Up to 10 mV the two agree within 4 % (8 % at 0.5 mV, where the step is
+Up to 10 mV the two agree within 4 % (12 % at 0.5 mV, where the step is
 below the ripple), and from 30 mV up the model is 11 to 14 % high. The
 cause of the high end is not found. In the transistors, the T2 and T1 holds
 stop about 150 mV and 115 mV below the peak of their taps at 300 mV, and
 replacing the model's linear continuation by a square law from 3 nU_T changed
 the model's step by under 0.5 mV.
 
-The extraction also runs at ss_cold and ff_hot, where the ENV step misses by
-7.2 % and 6.2 % rms. The fitted slope nU_T is 30.4 mV at ss_cold, 38.1 mV at tt
+With the earlier 2 pF holds the extraction also ran at ss_cold and ff_hot,
+where the ENV step missed by 7.2 % and 6.2 % rms, and it has not been rerun
+there since. The fitted slope nU_T was 30.4 mV at ss_cold, 38.1 mV at tt
 and 47.1 mV at ff_hot, close to proportional to absolute temperature, as a
 follower in weak inversion should be.
 

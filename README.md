@@ -54,7 +54,7 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit 76b8396. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit 657166b. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ Run: `signoff run signoff/homingwake.toml` on commit 76b8396. hw_core (the gain 
 | All 8 bits recovered at 3 mV peak differential, extracted core | at least 8 | 8 | bits | tt amp_mv=3 | 8 | 8 | met on the schematic |
 | All 8 bits recovered at 300 mV peak differential | at least 8 | 8 | bits | tt amp_mv=300 | 8 | 8 | met on the schematic |
 | Listening current, analog blocks | at most 12 | 6.6508 | uA | tt | 6.6508 | 6.6508 | met on the schematic |
-| Power-down current, analog blocks | at most 50 | 0.59046 | nA | tt | 0.59046 | 0.59046 | met on the schematic |
+| Power-down current, analog blocks | at most 50 | 0.59045 | nA | tt | 0.59045 | 0.59045 | met on the schematic |
 | Power-down current at 105 C, fast (stretch) | at most 300 | 117.56 | nA | ff_hot | 117.56 | 117.56 | met on the schematic (stretch) |
-| Enable to settled threshold and first valid slicer edge | at most 150 | 146.98 | us | ss_cold | 93.889 | 146.98 | met on the schematic |
+| Enable to settled threshold and first valid slicer edge | at most 150 | 145.08 | us | ss_cold | 91.167 | 145.08 | met on the schematic |
 | Reference start-up from all nodes at 0 V (self-biased block) | at most 50 | 9.14 | us | ss_cold | 6.32 | 9.14 | met on the schematic |
 | Slicer toggles correctly on a 3 mV four-bit burst, 19 of 20 samples | at least 0.95 | 1 | share | ss_cold, mean of 20 samples | 1 | 1 | met on the schematic |
 | Model sensitivity against transistors, bisection on the burst | at most 1.5 | 0 | dB | tt | 0 | 0 | met on the schematic |
@@ -81,25 +81,26 @@ Run: `signoff run signoff/homingwake.toml` on commit 76b8396. hw_core (the gain 
 | 4 payload bits of a 3 mV frame that starts 2.5 ms after a 300 mV frame | at least 4 | 4 | bits | tt amp_mv=3 | 4 | 4 | met on the schematic |
 | 4 payload bits at 3 mV with the slicer's offset moved by plus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
 | 4 payload bits at 3 mV with the slicer's offset moved by minus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
-| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 4.6305 | mV | ff_hot amp_mv=300 | 2.186 | 4.6305 | missed on the schematic |
-| Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.6516 | mV | tt | 1.6516 | 1.6516 | met on the schematic |
+| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 2.7882 | mV | ff_hot amp_mv=300 | 1.1909 | 2.7882 | met on the schematic |
+| changes of the window latch that no SET, RST or end of the window explains, in the main frame | at most 0 | 1 | flips | ff_hot amp_mv=3 | 0 | 1 | missed on the schematic |
+| changes of the window latch that no SET, RST or end of the window explains, in every burst sample | at most 0 | 0 | flips | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.6547 | mV | tt | 1.6547 | 1.6547 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit 76b8396, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit 657166b, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENV step at 3 mV peak differential, extracted core | at least 40 | 41.874 | mV | ss_cold amp_mv=3 | 41.874 | 54.499 | met |
+| ENV step at 3 mV peak differential, extracted core | at least 40 | 41.989 | mV | ss_cold amp_mv=3 | 41.989 | 55.401 | met |
 <!-- end of results -->
 
-In the same run the startup bench gave t_ready_us = 113.1 at tt, 147.0 at
-ss_cold and 93.9 at ff_hot. The chain's slicer margin at 3 mV was 11.9 mV at
-tt, 9.8 mV at ss_cold and 8.6 mV at ff_hot, and at 300 mV 22.6 mV or more.
+In the same run the startup bench gave t_ready_us = 107.9 at tt, 145.1 at
+ss_cold and 91.2 at ff_hot. The chain's slicer margin at 3 mV was 11.8 mV at
+tt, 9.6 mV at ss_cold and 9.8 mV at ff_hot, and at 300 mV 19.3 mV or more.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
-transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB).
-The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
+transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB). The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
 failure, and the flow routed hw_logic (476 cells) with no violation. The
-worst-case distance of the burst margin is 3.08 at ss_cold and 5.17 at
-ff_hot (schematic, doc/wcd.rst). The decoder testbench passes 4387 cases
+worst-case distance of the burst margin is 3.28 at ss_cold and 4.75 at
+ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench passes 4387 cases
 and fails 8 listed misses, and the correlator testbench passes 167 cases
 (doc/decoder.rst). doc/datasheet.rst has the figures over the corners.
 `.ci/run` on a clean clone of commit 76b8396 took 29.6 minutes on 8 cores
