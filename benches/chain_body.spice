@@ -1,10 +1,9 @@
 * chain body: supply, tank, receiver, clock and decoder, included by every chain deck
 * tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
 * "timestep too small" on the tank's source branch at default settings
-* The charge tolerance stays at its default, although the window latch of hw_pre can then flip on
-* a time step (doc/failures/latch_numerics.rst), because 1e-15 and 1e-16 stalled the tank's source
-* branch in this deck; every run counts such flips in latch_flips instead.
-.options reltol=3e-4 rshunt=1e14
+* chgtol=3e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
+* (doc/failures/latch_numerics.rst); 1e-15 and 1e-16 stalled the tank's source branch in this deck.
+.options reltol=3e-4 rshunt=1e14 chgtol=3e-15
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0

@@ -76,10 +76,10 @@ against almost every perturbed run, because the slicer's edge timing in the
 chain jumped between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
 The margin has since been redefined (each comparator's trip is the mean of
 its input difference over its own edges), but the chain has not been
-analysed again, so the row is kept as a record only. The chain deck cannot
-yet run the analysis cleanly, because at the default charge tolerance its
-window latch can flip on a time step, and at a tighter one a perturbed run
-stalled (doc/failures/latch_numerics.rst).
+analysed again, so the row is kept as a record only. At the default charge
+tolerance the chain deck's window latch can flip on a time step, and at
+chgtol=1e-15 a perturbed run stalled. The deck now runs at chgtol=3e-15
+(doc/failures/latch_numerics.rst), where it has not been analysed.
 
 Corners
 -------

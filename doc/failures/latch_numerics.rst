@@ -82,14 +82,22 @@ both flips, but moved every margin by 0.13 mV and cost more run time.
 Fix
 ---
 
-The burst deck runs at ``chgtol=1e-16``. The chain body ran at
+The burst deck runs at ``chgtol=1e-16``. The chain body first ran at
 ``chgtol=1e-15`` for a while, but the distance analysis of the chain margin
 at ss_cold stopped in its eighth run (the reference device xm5 moved by one
 sigma) with "timestep too small" on the tank's source branch at 633 us. The
 same run passed at the default tolerance, at ``chgtol=3e-15``, with
 ``method=gear`` and with ``gmin=1e-14``, so the stall is as fragile as the
-flip. The chain body is back at the default tolerance, and the chain margin
-has not been analysed. Every chain and burst run prints latch_flips, and the rows latch_chain and latch_burst
+flip. The whole run of commit 657166b, with the chain body at the default
+tolerance, then had the latch set with no SET at 2998.8 us in the main chain
+at ff_hot and 3 mV, which cost 2.2 mV of margin. That run's deck at
+``chgtol=3e-15`` gave no flip and 12.0 mV, and every chain deck of the
+configuration at every corner and amplitude ran at ``chgtol=3e-15`` with no
+stall and no flip (``signoff sim signoff/homingwake.toml chain chain_lead00
+chain_lead01 chain_lead11 chain_second chain_recover chain_offset_hi
+chain_offset_lo``, 33 runs on the extracted core). The chain body now runs
+at ``chgtol=3e-15``, and the chain margin has not been analysed at it. Every
+chain and burst run prints latch_flips, and the rows latch_chain and latch_burst
 hold it at 0 in every chain run and every burst sample at ss_cold. The latch
 itself is unchanged, because a static NOR latch with both inputs low holds
 its state. Loading FL and FLB with 100 fF each also stopped the flips inside
