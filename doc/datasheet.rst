@@ -166,7 +166,7 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 
 .. datasheet table: written by tools/datasheet_table.py
 
-Run: ``signoff run signoff/homingwake.toml`` on commit 657166b.
+Run: ``signoff run signoff/homingwake.toml`` on commit 5bb9b79.
 
 .. list-table::
    :header-rows: 1
@@ -389,17 +389,17 @@ Run: ``signoff run signoff/homingwake.toml`` on commit 657166b.
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=3
-     - 1.191
+     - 1.216
      - 
-     - 1.191
+     - 1.216
      - mV
      - at most 3
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=300
-     - 2.788
+     - 2.758
      - 
-     - 2.788
+     - 2.758
      - mV
      - at most 3
      - extracted core
@@ -407,7 +407,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit 657166b.
      - ff_hot, ss_cold, tt, amp_mv=3
      - 0
      - 0
-     - 1
+     - 0
      - flips
      - at most 0
      - extracted core
@@ -452,21 +452,21 @@ unless the source says otherwise.
      - Unit
      - Bench
    * - Slicer margin, 8-bit frame at 3 mV
-     - 9.59
-     - 11.83
-     - 9.78
+     - 9.62
+     - 11.87
+     - 12.01
      - mV
      - chain
    * - Slicer margin, 8-bit frame at 300 mV
-     - 19.29
-     - 24.92
-     - 27.18
+     - 19.32
+     - 25.06
+     - 27.16
      - mV
      - chain
    * - Idle margin, no carrier
      - 9.92
-     - 11.71
-     - 14.54
+     - 11.73
+     - 14.52
      - mV
      - chain at 3 mV
    * - ENV step at 3 mV

@@ -54,7 +54,7 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit 657166b. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit 5bb9b79. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,12 +81,12 @@ Run: `signoff run signoff/homingwake.toml` on commit 657166b. hw_core (the gain 
 | 4 payload bits of a 3 mV frame that starts 2.5 ms after a 300 mV frame | at least 4 | 4 | bits | tt amp_mv=3 | 4 | 4 | met on the schematic |
 | 4 payload bits at 3 mV with the slicer's offset moved by plus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
 | 4 payload bits at 3 mV with the slicer's offset moved by minus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
-| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 2.7882 | mV | ff_hot amp_mv=300 | 1.1909 | 2.7882 | met on the schematic |
-| changes of the window latch that no SET, RST or end of the window explains, in the main frame | at most 0 | 1 | flips | ff_hot amp_mv=3 | 0 | 1 | missed on the schematic |
+| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 2.7577 | mV | ff_hot amp_mv=300 | 1.2164 | 2.7577 | met on the schematic |
+| changes of the window latch that no SET, RST or end of the window explains, in the main frame | at most 0 | 0 | flips | tt amp_mv=3 | 0 | 0 | met on the schematic |
 | changes of the window latch that no SET, RST or end of the window explains, in every burst sample | at most 0 | 0 | flips | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.6547 | mV | tt | 1.6547 | 1.6547 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit 657166b, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit 5bb9b79, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,18 +94,19 @@ Run: `signoff run signoff/core.toml` on commit 657166b, hw_core extracted betwee
 <!-- end of results -->
 
 In the same run the startup bench gave t_ready_us = 107.9 at tt, 145.1 at
-ss_cold and 91.2 at ff_hot. The chain's slicer margin at 3 mV was 11.8 mV at
-tt, 9.6 mV at ss_cold and 9.8 mV at ff_hot, and at 300 mV 19.3 mV or more.
+ss_cold and 91.2 at ff_hot. The chain's slicer margin at 3 mV was 11.9 mV at
+tt, 9.6 mV at ss_cold and 12.0 mV at ff_hot, and at 300 mV 19.3 mV or more.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
-transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB). The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
+transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB).
+The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
 failure, and the flow routed hw_logic (476 cells) with no violation. The
 worst-case distance of the burst margin is 3.28 at ss_cold and 4.75 at
-ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench passes 4387 cases
-and fails 8 listed misses, and the correlator testbench passes 167 cases
-(doc/decoder.rst). doc/datasheet.rst has the figures over the corners.
-`.ci/run` on a clean clone of commit 76b8396 took 29.6 minutes on 8 cores
-(179 CPU-minutes). An earlier run of the same benches on commit 73d71e7 took
-34 minutes (199 CPU-minutes).
+ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench
+passes 4387 cases and fails 8 listed misses, and the correlator testbench
+passes 167 cases (doc/decoder.rst). doc/datasheet.rst has the figures over
+the corners. `.ci/run` on a clean clone of commit 5bb9b79, with an empty
+HOME, took 27.6 minutes on 8 cores (167 CPU-minutes) and ended with SIGNOFF
+PASS for both configurations.
 
 ## Running it
 
