@@ -156,15 +156,14 @@ Results
 -------
 
 These figures come from the extracted core, with capacitance only, in
-``signoff run signoff/core.toml`` on the commit that moved the summing shorts
-to PRET.
+``signoff run signoff/core.toml`` in the whole run of commit 5bb9b79.
 
 ========= =========== =========== ============
 Corner    env_step_mv vtank_mv    Row (min 40)
 ========= =========== =========== ============
-tt        50.3        3.01        met
-ss_cold   41.9        3.01        met
-ff_hot    54.5        3.01        met
+tt        50.7        3.01        met
+ss_cold   42.0        2.96        met
+ff_hot    55.4        3.01        met
 ========= =========== =========== ============
 
 The extracted netlist holds 30 fF to 40 fF from each of T1P, T1N, T2P and T2N

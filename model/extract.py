@@ -109,16 +109,13 @@ def on_model(deck, model_file, vdd):
     """A bench deck of hw_rx, in its $ROOT form, with the model in place of the receiver."""
     for old, new in ((".include $ROOT/cells/hw_core.spice\n", ""),
                      (".include $ROOT/cells/hw_rx.spice", f".param vdd={vdd}\n.include {model_file}"),
-                     ("xrx vdd 0 en inp inn vcm dout rdy hw_rx\n", "xrx vdd 0 en inp inn vcm dout rdy hw_rx_model\n")):
+                     ("xrx vdd 0 en inp inn vcm dout rdy hw_rx\n", "xrx vdd 0 en inp inn vcm dout rdy hw_rx_model\n"),
+                     ("save" + LATCH_SAVES, "save"), (LATCH_WRITE, "")):
         if deck.count(old) != 1:
             raise ExtractError(f"the deck no longer has exactly one {old.strip()!r}")
         deck = deck.replace(old, new)
 
-    # Drop the latch probes, and probe the model's own nets where the deck probes the slicer's
-    for old in ("save" + LATCH_SAVES, LATCH_WRITE):
-        if deck.count(old) != 1:
-            raise ExtractError(f"the deck no longer has exactly one {old.strip()!r}")
-    deck = deck.replace("save" + LATCH_SAVES, "save").replace(LATCH_WRITE, "")
+    # Probe the model's own nets where the deck probes the slicer's
     for old, new in MODEL_NODES.items():
         deck = deck.replace(f"v({old})", f"v({new})")
     osdi = osdi_line()
