@@ -640,9 +640,10 @@ these.
 - The time from EN to RDY and the first valid edge is 145 us at ss_cold on
   nominal devices, 5 us inside the 150 us limit. With 20 mismatch samples
   at ss_cold it ranges from 125 to 287 us, and 9 of the 20 take longer
-  than 150 us, mostly because a slicer offset delays the first edge at
-  3 mV, and in two samples because ENV and THR settle late after PRET. Allow about
-  300 us from EN before the first frame.
+  than 150 us. In seven of those the first edge comes late (up to 57 us
+  after the carrier), which a slicer offset against the 3 mV step would
+  explain but which has not been checked, and in two the receiver settles
+  late after PRET. Allow about 300 us from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).
