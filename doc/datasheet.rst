@@ -649,7 +649,7 @@ these.
   (8 listed cases of its testbench).
 - The worst-case distance of the burst margin (β = 3.28 at ss_cold) is a
   safe bound rather than a yield estimate. At 2.45 mV it gives Φ(1.19) =
-  0.88 against a Monte Carlo yield of 0.963 ± 0.011, because the margin
-  bends away from its linear model (doc/wcd.rst).
+  0.88 against a Monte Carlo yield of 0.963 ± 0.011, largely because the
+  margin bends away from its linear model (doc/wcd.rst).
 - The Verilog-A model has no offsets or mismatch, and its ENV step is
   11 to 14 % above the transistors' from 30 mV up (doc/model.rst).

@@ -140,20 +140,20 @@ were made on commit c265767.
 
 The standard error is under a third of the gap to 1, so the comparison is
 resolved, and the distance analysis is pessimistic by 7 standard errors. No
-run of either printed a latch flip, so the difference is not numerical. It
-comes from the margin's curvature. ``make wcd-direction`` moves every
+run of either printed a latch flip, so the flips do not explain it. Much of
+it comes from the margin's curvature. ``make wcd-direction`` moves every
 parameter at once along -g/‖g‖ and runs the bench at each distance
 (wcd/results/mc/burst.margin_mv.ss_cold.amp2p45.direction.txt). The margin
 falls by 2.9 mV per sigma between -1 and +1 sigma, against the 3.72 mV of
 the forward differences, and is still 0.84 mV at the linear worst-case
 point. The margin is the least overdrive over several carrier runs and both
-comparators, so it bends away from its tangent, and a one-sigma forward
-step overstates the slope of the leading terms. The slope along the
-direction is close to the spread of the Monte Carlo margins (2.45 mV). The
-rest of the gap, 0.93 against 0.963, is about three standard errors, and the
-true worst-case point need not lie on the tangent's direction, which was not
-searched. The distance table is therefore a safe bound for this margin
-rather than an estimate of its yield.
+comparators, so it bends away from its tangent, and a one-sigma forward step
+can overstate the slopes (central differences were not run). The slope along
+the direction, 2.9 mV per sigma, is nearer the spread of the Monte Carlo
+margins (2.45 mV) than ‖g‖ is. The rest of the gap, 0.93 against 0.963, is
+about three standard errors, and the true worst-case point need not lie on
+the tangent's direction, which was not searched. The distance table is
+therefore a safe bound for this margin rather than an estimate of its yield.
 
 An earlier comparison at 2.3 mV, on a deck at the default charge tolerance,
 gave Y = 0.940 ± 0.014 against Φ(0.53) = 0.70, because two runs of its
