@@ -34,7 +34,15 @@ aid [vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd vdd 0]
 ain [dout rdy rst_n clk] [dout_d rdy_d rst_n_d clk_d] to_logic
 alogic [id15 id14 id13 id12 id11 id10 id9 id8 id7 id6 id5 id4 id3 id2 id1 id0 dout_d rdy_d rst_n_d clk_d]
 + [wake_d valid_d bit_d] logic
-aout [wake_d valid_d bit_d] [wake valid bit] from_logic
+aout [wake_d valid_d bit_d] [wake_s valid_s bit_s] from_logic
+* Load the logic outputs like the inputs. With no load, a mismatch run stalled with
+* "timestep too small" at the instant VALID and BIT began to rise.
+rwake wake_s wake 1k
+cwake wake 0 20f
+rvalid valid_s valid 1k
+cvalid valid 0 20f
+rbit bit_s bit 1k
+cbit bit 0 20f
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10n fall_delay=10n)
 .model logic d_cosim(simulation="$ROOT/build/cosim/hw_logic_cosim.so" delay=10n)
 .model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=10n t_fall=10n)
