@@ -641,9 +641,11 @@ these.
   nominal devices, 5 us inside the 150 us limit. With 20 mismatch samples
   at ss_cold it ranges from 125 to 287 us, and 9 of the 20 take longer
   than 150 us. In seven of those the first edge comes late (up to 57 us
-  after the carrier), which a slicer offset against the 3 mV step would
-  explain but which has not been checked, and in two the receiver settles
-  late after PRET. Allow about 300 us from EN before the first frame.
+  after the carrier), because the slicer's offset and ENV's gain move the
+  first trip by about 2.5 us per millivolt on a slowly rising tank. In two
+  the threshold is captured up to 3 mV off ENV's listening level and then
+  settles slowly (doc/failures/startup_mismatch.rst). Allow about 300 us
+  from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).

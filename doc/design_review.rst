@@ -299,5 +299,6 @@ runs of the kit's models.
        NB unit moves it by about 5 % per sigma.
      - threatens ready_time on silicon
      - open: PRE is kept at 7 pF so that ENV leaves PRE within 1 mV; the
-       startup bench with mismatch samples is listed
+       startup bench with 20 mismatch samples at ss_cold is listed, and two
+       splits of the PRE and PRET timers were tried and not kept
      - startup bench at every corner
