@@ -1,9 +1,10 @@
 * chain body: supply, tank, receiver, clock and decoder, included by every chain deck
 * tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
 * "timestep too small" on the tank's source branch at default settings
-* chgtol=3e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
-* (doc/failures/latch_numerics.rst); 1e-15 and 1e-16 stalled the tank's source branch in this deck.
-.options reltol=3e-4 rshunt=1e14 chgtol=3e-15
+* chgtol=1e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
+* (doc/failures/latch_numerics.rst). 1e-16 stalled on the tank's source branch at the start of
+* a logic output's edge.
+.options reltol=3e-4 rshunt=1e14 chgtol=1e-15
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
@@ -21,7 +22,9 @@ xtank inp inn vcm emf hw_tank
 xrx vdd 0 en inp inn vcm dout rdy hw_rx
 
 * 32.768 kHz clock and reset through real source impedances
-vclk clks 0 pulse(0 {vdd} 7u 20n 20n 15.239u 30.518u)
+* Shape the clock with tanh for 20 ns edges and no breakpoints. A mismatch run with a pulse
+* source stalled at the end of one of its edges.
+bclk clks 0 v = {vdd}*0.5*(1 + tanh(534*sin(2*3.14159265*32768*(time - 7u))))
 rclk clks clk 1k
 cclk clk 0 20f
 vrst rsts 0 pwl(0 0 20u 0 20.1u {vdd})
