@@ -1,10 +1,9 @@
 * chain body: supply, tank, receiver, clock and decoder, included by every chain deck
 * tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
 * "timestep too small" on the tank's source branch at default settings
-* chgtol=1e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
-* (doc/failures/latch_numerics.rst). 1e-16 stalled on the tank's source branch at the start of
-* a logic output's edge.
-.options reltol=3e-4 rshunt=1e14 chgtol=1e-15
+* chgtol=3e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
+* (doc/failures/latch_numerics.rst); 1e-15 and 1e-16 stalled the tank's source branch in this deck.
+.options reltol=3e-4 rshunt=1e14 chgtol=3e-15
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
@@ -22,9 +21,7 @@ xtank inp inn vcm emf hw_tank
 xrx vdd 0 en inp inn vcm dout rdy hw_rx
 
 * 32.768 kHz clock and reset through real source impedances
-* Shape the clock with tanh for 20 ns edges and no breakpoints. A mismatch run with a pulse
-* source stalled at the end of one of its edges.
-bclk clks 0 v = {vdd}*0.5*(1 + tanh(534*sin(2*3.14159265*32768*(time - 7u))))
+vclk clks 0 pulse(0 {vdd} 7u 20n 20n 15.239u 30.518u)
 rclk clks clk 1k
 cclk clk 0 20f
 vrst rsts 0 pwl(0 0 20u 0 20.1u {vdd})
@@ -37,15 +34,7 @@ aid [vdd 0 vdd vdd 0 vdd 0 0 vdd vdd 0 0 0 vdd vdd 0]
 ain [dout rdy rst_n clk] [dout_d rdy_d rst_n_d clk_d] to_logic
 alogic [id15 id14 id13 id12 id11 id10 id9 id8 id7 id6 id5 id4 id3 id2 id1 id0 dout_d rdy_d rst_n_d clk_d]
 + [wake_d valid_d bit_d] logic
-aout [wake_d valid_d bit_d] [wake_s valid_s bit_s] from_logic
-* Load the logic outputs like the inputs. With no load, a mismatch run stalled with
-* "timestep too small" at the instant VALID and BIT began to rise.
-rwake wake_s wake 1k
-cwake wake 0 20f
-rvalid valid_s valid 1k
-cvalid valid 0 20f
-rbit bit_s bit 1k
-cbit bit 0 20f
+aout [wake_d valid_d bit_d] [wake valid bit] from_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10n fall_delay=10n)
 .model logic d_cosim(simulation="$ROOT/build/cosim/hw_logic_cosim.so" delay=10n)
 .model from_logic dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=10n t_fall=10n)
