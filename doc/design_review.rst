@@ -242,7 +242,8 @@ them. Rows 19 to 27 are those findings.
      - each comparator's trip is the mean of its input difference over its
        own edges in the judged frame, and each run is judged by the AND of
        both paths
-     - distance table of the chain margin (listed while not run)
+     - distance table of the chain margin (listed: its analysis stops on a
+       stall of the chain deck)
    * - 25
      - At ff_hot ENV leaves PRE 7 mV high, and with THR's 25 pF on the
        summing network it is still 4 mV high 19 us later; PK could only

@@ -13,13 +13,19 @@ The code is in wcd/ and its use is described in wcd/README.md.
 Figures
 -------
 
-Both figures are margin_mv, the smallest peak overdrive of ENV - THR beyond
-the slicer's own trip point, taken at each run's DOUT edge, over every
-carrier run that is judged. The burst also counts the distance from the
-highest ENV - THR in its idle interval after RDY to the rising trip, so an
-offset that flips the slicer with no carrier gives a negative margin. The
-bound is 0 mV. Each analysis is 303 ngspice runs of the bench at tt, one per
-parameter and one nominal.
+Both figures are margin_mv, the smallest overdrive of the slicer's inputs
+beyond their trip points over every carrier run and gap that is judged. Each
+comparator's trip (ENV - THR for the mean path, ENV - (P - Δ) for the peak
+path) is the mean of its input difference at its own output edges in the
+judged frame. A carrier run needs both comparators high, so the weaker path
+counts, and a gap needs either one low, so the stronger path counts. The
+burst also counts the distance from the highest ENV - THR in its idle
+interval after RDY to the rising trip, so an offset that flips the slicer
+with no carrier gives a negative margin. The bound is 0 mV. The first three
+rows of the table predate the peak path, when the slicer had one
+comparator, and take the overdrive of ENV - THR at each run's DOUT edge. An analysis is one nominal run and
+one run per mismatch parameter at each corner (302 at tt in the first three
+rows, 310 since the peak path was built).
 
 Resize
 ------
@@ -75,11 +81,13 @@ The chain row's β is not a valid distance. Its nominal margin is an outlier
 against almost every perturbed run, because the slicer's edge timing in the
 chain jumped between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
 The margin has since been redefined (each comparator's trip is the mean of
-its input difference over its own edges), but the chain has not been
-analysed again, so the row is kept as a record only. At the default charge
-tolerance the chain deck's window latch can flip on a time step, and at
-chgtol=1e-15 a perturbed run stalled. The deck now runs at chgtol=3e-15
-(doc/failures/latch_numerics.rst), where it has not been analysed.
+its input difference over its own edges), so the row is kept as a record
+only. An analysis of the redefined margin at chgtol=3e-15 (commit 1bfc605)
+stopped at ss_cold in its 188th run with "timestep too small", and no deck
+setting tried since runs all 622 runs of both corners without a stall or a
+latch flip (doc/failures/latch_numerics.rst). The runs that finished moved
+the margin smoothly, with a median change of 0.018 mV, but the chain margin
+has no valid distance yet.
 
 Corners
 -------

@@ -102,3 +102,53 @@ hold it at 0 in every chain run and every burst sample at ss_cold. The latch
 itself is unchanged, because a static NOR latch with both inputs low holds
 its state. Loading FL and FLB with 100 fF each also stopped the flips inside
 the burst, but left the end of the window early, so it was not used.
+
+The chain margin's analysis at chgtol=3e-15
+-------------------------------------------
+
+The chain margin was analysed at ss_cold and ff_hot on commit 1bfc605
+(``python3 -m wcd run --bench benches/chain.spice --figure margin_mv --min 0
+--corners ss_cold,ff_hot``). At ss_cold it stopped in run 188 of 311, the
+slicer's PRET switch xmp2 moved by one sigma, with "timestep too small" on
+the tank's source branch at 3608.16 us, the instant at which VALID and BIT
+of the logic began their 10 ns ramps. Over the first 167 runs that were
+read, the median change of the margin was 0.018 mV, and four runs moved it by
+0.7 to 2.0 mV with no latch flip, so the margin itself looked smooth.
+
+That run was then repeated with single changes to the deck, all on the
+schematic at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - logic outputs ramped in 100 ns or 1 us
+     - the same stall at the same instant
+   * - logic outputs loaded with 1 kohm and 20 fF
+     - no stall, margin 10.48 mV against 10.47 mV nominal; a new analysis
+       with this deck stopped after 11 runs, in the run of the reference
+       device xm7b, at 1975.43 us, the end of a falling clock edge, on a body node of the
+       gain stage
+   * - as above, with the pulse clock replaced by a tanh clock of 20 ns edges
+     - both stalled runs passed, but the xmp2 run had FL rise from 0 to
+       1.56 V in one 18 ns step at 1741.48 us with SET, RST and DONE at 0 V,
+       and its margin fell to 7.09 mV
+   * - as above, at chgtol=1e-15
+     - the nominal, xm7b and xmp2 runs passed with no flip (10.50, 10.56 and
+       10.50 mV)
+   * - as above, at chgtol=1e-16
+     - the xmp2 run stalled again at the start of VALID's edge
+
+The whole run of commit 699604c, whose chain decks had the loaded outputs,
+the tanh clock and chgtol=1e-15, stalled in two chain runs (chain_lead01 at
+ss_cold and 300 mV, on a body node of the core, and chain_offset_hi at
+ff_hot, on the tank's source branch), so the chain decks were returned to
+the settings above, which every whole run has passed. At every setting
+tried, some runs of the chain deck stalled at a breakpoint or let the latch
+flip (one in 188 and one in 12 runs of the two analyses, and two chain runs
+of the whole run), and an analysis of 622 runs stops at the first of them. Two ways are left open. The latch can be given enough
+charge for the default tolerance to hold it, which needs a new check of
+the window's end (100 fF on FL and FLB ended it early, above). The logic's
+outputs can be recorded as events, without analog ramps, which leaves the
+clock's edges.

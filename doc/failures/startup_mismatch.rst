@@ -5,8 +5,8 @@ Every figure here is from the startup bench at ss_cold, with hw_core
 extracted from its layout and the other blocks on their schematics. The
 samples are the 20 fixed-seed mismatch samples of ``signoff sim
 signoff/homingwake.toml startup --corner ss_cold --samples 20``. Waveforms
-were read for the nominal run and samples 2, 6 and 11, rerun one at a time
-with the same netlist, seed and ``.spiceinit`` and a ``write`` added.
+were read for the nominal run and samples 2, 6 and 11, rerun from the same
+netlist, seed and ``.spiceinit`` with a ``write`` added.
 
 What was seen
 -------------
@@ -35,20 +35,20 @@ Cause of the late settles
 -------------------------
 
 PRET ties THR to ENV while the summing shorts of hw_det hold S0, S1 and S2
-on ENV. In that state the three followers share their 125 nA of sink
-current in parallel, so ENV sits at a level set by their current weights
+on ENV. In that state the three followers share their sink current
+(125 nA at tt) in parallel, so ENV sits at a level set by their current weights
 (0.4, 0.4 and 0.2). Once the shorts open, ENV is the weighted sum of the
 three taps (0.2, 0.2 and 0.6 through the summing resistors), and each tap
 sits where its own sink sets it. Follower and sink mismatch move the two
 levels apart. THR keeps the level that it had at PRET's fall and then
-follows ENV through the FAST shunt with a time constant of about 420 us
+follows ENV through the FAST shunt with a time constant of 400 to 450 us
 at ss_cold, so an error above 2 mV at PRET's fall costs more than 100 us.
 
 In sample 6 two effects added. ENV was 1.0 mV above its listening value at
 the end of PRE, and the release of PRE kicked it up by about 2 mV more. VB
 rose 2.2 mV and T2P − T2N stepped by −4.1 mV (−2.8 mV on nominal devices),
-and both decayed in about 10 us. PRET fell 9 us after PRE, while ENV was still 3 mV high, and THR kept
-+2.8 mV.
+and both decayed in about 10 us. PRET fell 9 us after PRE, while ENV was
+still 3 mV high, and THR kept +2.8 mV.
 
 Attempts
 --------
