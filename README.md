@@ -54,7 +54,7 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit 5bb9b79. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit a886ae4. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Run: `signoff run signoff/homingwake.toml` on commit 5bb9b79. hw_core (the gain 
 | changes of the window latch that no SET, RST or end of the window explains, in every burst sample | at most 0 | 0 | flips | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.6547 | mV | tt | 1.6547 | 1.6547 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit 5bb9b79, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit a886ae4, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,9 +104,11 @@ worst-case distance of the burst margin is 3.28 at ss_cold and 4.75 at
 ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench
 passes 4387 cases and fails 8 listed misses, and the correlator testbench
 passes 167 cases (doc/decoder.rst). doc/datasheet.rst has the figures over
-the corners. `.ci/run` on a clean clone of commit 5bb9b79, with an empty
-HOME, took 27.6 minutes on 8 cores (167 CPU-minutes) and ended with SIGNOFF
-PASS for both configurations.
+the corners. `.ci/run` on a clean clone of commit a886ae4, with an empty
+HOME, took 31.3 minutes on 8 cores and ended with SIGNOFF PASS for both
+configurations. Its CPU time was not measured. The run of commit 5bb9b79, whose cells
+and decks differ only in the model extraction's list of probes, took 167
+CPU-minutes.
 
 ## Running it
 
