@@ -110,9 +110,9 @@ Start-up
 ~~~~~~~~
 
 When EN rises, the reference starts in about 10 us. hw_pre then holds PRE
-for about 50 us, which shorts the coupling and summing resistors and boosts
-the VB and VCM legs, and PRET for a few microseconds more, which ties THR to
-ENV and holds PK at or below it. RDY rises at the end of PRET, and FAST then
+for about 50 us, which ties the gain stages' coupling nodes to VB, and PRET
+for a few microseconds more. The detector's summing resistors stay shorted
+through both, and PRET ties THR to ENV and holds PK at or below it. RDY rises at the end of PRET, and FAST then
 shunts the threshold resistor for about 1 ms so that THR follows any rest
 offset quickly. The start-up curve below shows the sequence at tt.
 
@@ -613,16 +613,16 @@ is the CI row recover_3mv, met at every corner.
      - 0 bits
    * - 1.0 ms
      - 0 bits
-     - 4 bits, margin 8.4 mV
-     - 4 bits, margin 15.6 mV
+     - 4 bits, margin 8.5 mV
+     - 4 bits, margin 12.9 mV
    * - 1.5 ms
-     - 4 bits, margin 4.3 mV
-     - 4 bits, margin 12.6 mV
-     - 4 bits, margin 11.2 mV
+     - 4 bits, margin 4.0 mV
+     - 4 bits, margin 12.1 mV
+     - 4 bits, margin 11.5 mV
    * - 2.0 ms
-     - 4 bits, margin 11.6 mV
+     - 4 bits, margin 11.2 mV
      - 4 bits, margin 11.8 mV
-     - 4 bits, margin 11.1 mV
+     - 4 bits, margin 11.5 mV
 
 Leave at least 2 ms between a strong frame and a weak one. At 1.5 ms the
 weak frame is still recovered at ss_cold, but with little margin. Two frames

@@ -239,7 +239,8 @@ setting and vtank_mv what arrived at the tank.
 
 The chain deck's EMF setting gives 3.0 mV at the tank on the transistors
 (tank_cal, vtank_steady_mv at tt) but 3.49 mV on the model at the same
-amp_mv, so read the records by vtank_mv. The last run (model, tt) gave:
+amp_mv, so read the records by vtank_mv. The last run (model, tt, commit
+c2aaf9e, with the 3.9 pF holds) gave:
 
 =================== ================================================ ==================
 File                Sweep                                            Bits recovered
@@ -252,11 +253,11 @@ bitrate.csv         3.8 to 4.2 kbit/s at amp_mv 3 and 300, 125 kHz   8 everywher
 =================== ================================================ ==================
 
 Off tune, the tank's output at amp_mv = 3 falls to 2.13 mV at 120 kHz and
-1.68 mV at 130 kHz, and the smallest margin is 4.85 mV at 130 kHz. The tank
+1.68 mV at 130 kHz, and the smallest margin is 4.81 mV at 130 kHz. The tank
 output peaks between 124 and 125 kHz. The
 bit-rate runs list no vtank_mv or margin_mv, because benches/measure.py times
-its windows by the nominal half-bit. The records took 4.6 minutes on two
-cores, model_sens included.
+its windows by the nominal half-bit. The records took about 3.6 minutes,
+model_sens included, while other runs shared the machine.
 
 Known limitations
 -----------------
