@@ -112,8 +112,8 @@ Start-up
 When EN rises, the reference starts in about 10 us. hw_pre then holds PRE
 for about 50 us, which ties the gain stages' coupling nodes to VB, and PRET
 for a few microseconds more. The detector's summing resistors stay shorted
-through both, and PRET ties THR to ENV and holds PK at or below it. RDY rises at the end of PRET, and FAST then
-shunts the threshold resistor for about 1 ms so that THR follows any rest
+through both, and PRET ties THR to ENV and holds PK at or below it. RDY
+rises at the end of PRET, and FAST then shunts the threshold resistor for about 1 ms so that THR follows any rest
 offset quickly. The start-up curve below shows the sequence at tt.
 
 Frame
@@ -597,7 +597,7 @@ After a strong frame, PK holds the frame's peak and decays slowly. About
 idle timer re-arms FAST and ties PK and THR to ENV again, so a weak frame can
 follow. The table gives the payload bits of a 3 mV frame (4 bits) that
 starts a given idle gap after the end of a 300 mV frame (chain_recover with
-gap_ms swept, extracted core, doc/datasheet/recover_gap.csv). The 2.5 ms gap
+gap_ms swept, extracted core, commit c2aaf9e, doc/datasheet/recover_gap.csv). The 2.5 ms gap
 is the CI row recover_3mv, met at every corner.
 
 .. list-table::
@@ -641,10 +641,11 @@ these.
   nominal devices, 5 us inside the 150 us limit. With 20 mismatch samples
   at ss_cold it ranges from 125 to 287 us, and 9 of the 20 take longer
   than 150 us. In seven of those the first edge comes late (up to 57 us
-  after the carrier), because the slicer's offset and ENV's gain move the
-  first trip by about 2.5 us per millivolt on a slowly rising tank. In two
-  the threshold is captured up to 3 mV off ENV's listening level and then
-  settles slowly (doc/failures/startup_mismatch.rst). Allow about 300 us
+  after the carrier). In the one of them whose waveforms were read, the
+  slicer's offset and a lower ENV gain delayed the first trip, at about
+  2.5 us per millivolt on a slowly rising tank. In the other two the
+  threshold was captured 2.2 and 2.8 mV off ENV's listening level and then
+  settled slowly (doc/failures/startup_mismatch.rst). Allow about 300 us
   from EN before the first frame.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit

@@ -23,9 +23,10 @@ burst also counts the distance from the highest ENV - THR in its idle
 interval after RDY to the rising trip, so an offset that flips the slicer
 with no carrier gives a negative margin. The bound is 0 mV. The first three
 rows of the table predate the peak path, when the slicer had one
-comparator, and take the overdrive of ENV - THR at each run's DOUT edge. An analysis is one nominal run and
-one run per mismatch parameter at each corner (302 at tt in the first three
-rows, 310 since the peak path was built).
+comparator, and take the overdrive of ENV - THR at each run's DOUT edge.
+An analysis is one nominal run and one run per mismatch parameter at each
+corner (302 at tt in the first three rows, 310 since the peak path was
+built).
 
 Resize
 ------
@@ -83,10 +84,10 @@ chain jumped between nearly equal runs (doc/failures/slicer_edge_jitter.rst).
 The margin has since been redefined (each comparator's trip is the mean of
 its input difference over its own edges), so the row is kept as a record
 only. An analysis of the redefined margin at chgtol=3e-15 (commit 1bfc605)
-stopped at ss_cold in its 188th run with "timestep too small", and no deck
-setting tried since runs all 622 runs of both corners without a stall or a
-latch flip (doc/failures/latch_numerics.rst). The runs that finished moved
-the margin smoothly, with a median change of 0.018 mV, but the chain margin
+stopped at ss_cold in its 188th run with "timestep too small", and every
+deck setting tried since stalled or flipped the window latch in at least
+one run (doc/failures/latch_numerics.rst). Over the first 167 runs that were
+read, the median change of the margin was 0.018 mV, but the chain margin
 has no valid distance yet.
 
 Corners

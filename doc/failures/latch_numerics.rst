@@ -128,8 +128,8 @@ schematic at ss_cold.
    * - logic outputs loaded with 1 kohm and 20 fF
      - no stall, margin 10.48 mV against 10.47 mV nominal; a new analysis
        with this deck stopped after 11 runs, in the run of the reference
-       device xm7b, at 1975.43 us, the end of a falling clock edge, on a body node of the
-       gain stage
+       device xm7b, at 1975.43 us, the end of a falling clock edge, on a
+       body node of the gain stage
    * - as above, with the pulse clock replaced by a tanh clock of 20 ns edges
      - both stalled runs passed, but the xmp2 run had FL rise from 0 to
        1.56 V in one 18 ns step at 1741.48 us with SET, RST and DONE at 0 V,
@@ -147,8 +147,9 @@ ff_hot, on the tank's source branch), so the chain decks were returned to
 the settings above, which every whole run has passed. At every setting
 tried, some runs of the chain deck stalled at a breakpoint or let the latch
 flip (one in 188 and one in 12 runs of the two analyses, and two chain runs
-of the whole run), and an analysis of 622 runs stops at the first of them. Two ways are left open. The latch can be given enough
-charge for the default tolerance to hold it, which needs a new check of
+of the whole run), and an analysis of 622 runs stops at the first of them.
+Two ways are left open. The latch can be given enough charge for the
+default tolerance to hold it, which needs a new check of
 the window's end (100 fF on FL and FLB ended it early, above). The logic's
 outputs can be recorded as events, without analog ramps, which leaves the
 clock's edges.

@@ -36,11 +36,13 @@ Cause of the late settles
 
 PRET ties THR to ENV while the summing shorts of hw_det hold S0, S1 and S2
 on ENV. In that state the three followers share their sink current
-(125 nA at tt) in parallel, so ENV sits at a level set by their current weights
-(0.4, 0.4 and 0.2). Once the shorts open, ENV is the weighted sum of the
+(125 nA at tt) in parallel, so ENV sits at a level set by their current
+weights (0.4, 0.4 and 0.2). Once the shorts open, ENV is the weighted sum of the
 three taps (0.2, 0.2 and 0.6 through the summing resistors), and each tap
 sits where its own sink sets it. Follower and sink mismatch move the two
-levels apart. THR keeps the level that it had at PRET's fall and then
+levels apart. This split into follower and sink terms is worked out from
+the circuit and was not simulated term by term, but sample 11 shows the
+offset itself (below). THR keeps the level that it had at PRET's fall and then
 follows ENV through the FAST shunt with a time constant of 400 to 450 us
 at ss_cold, so an error above 2 mV at PRET's fall costs more than 100 us.
 
@@ -54,7 +56,10 @@ Attempts
 --------
 
 Neither attempt was kept. Both changed only the two timer capacitors of
-hw_pre, so the drawn core was unchanged.
+hw_pre, so the drawn core was unchanged. The second attempt's 20 samples
+ran on commit 1bfc605 with the capacitors changed (the circuit is that of
+c265767), and the first attempt was run only for the nominal devices and
+samples 2 and 6.
 
 .. list-table::
    :header-rows: 1
@@ -102,4 +107,4 @@ would remove the followers' share of that difference but not the sinks'
 own, because in the shorted state only their total counts. A fix has to
 capture THR with hw_det in its listening state, or make the threshold's
 acquisition after PRET faster than the FAST shunt, and either changes the
-plan's start-up sequence, which then needs its own review.
+receiver's start-up sequence, which then needs its own design review.

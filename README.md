@@ -106,9 +106,9 @@ passes 4387 cases and fails 8 listed misses, and the correlator testbench
 passes 167 cases (doc/decoder.rst). doc/datasheet.rst has the figures over
 the corners. `.ci/run` on a clean clone of commit a886ae4, with an empty
 HOME, took 31.3 minutes on 8 cores and ended with SIGNOFF PASS for both
-configurations. Its CPU time was not measured. The run of commit 5bb9b79, whose cells
-and decks differ only in the model extraction's list of probes, took 167
-CPU-minutes.
+configurations. Its CPU time was not measured. The run of commit 5bb9b79,
+whose cells and decks differ only in the model extraction's list of probes,
+took 167 CPU-minutes.
 
 ## Running it
 
