@@ -14,6 +14,7 @@ include rtl/logic.mk
 include wcd/wcd.mk
 include layout/layout.mk
 include sweeps/crossings.mk
+include sweeps/frames.mk
 include flow/flow.mk
 include model/model.mk
 

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/homingwake.toml"
 CORE_CONFIG = "signoff/core.toml"
+FRAMES_CONFIG = "sweeps/frames.toml"
 OUT = ROOT / "doc" / "datasheet"
 WORK = ROOT / "build" / "datasheet"
 
@@ -172,7 +173,7 @@ def run_startup():
 def run_recover():
     out = WORK / "recover"
     gaps = ",".join(f"{value:g}" for value in RECOVER_GAPS_MS)
-    command = simulate("chain_recover", ",".join(ENV_CORNERS), out, at=f"gap_ms={gaps}")
+    command = simulate("chain_recover", ",".join(ENV_CORNERS), out, at=f"gap_ms={gaps}", config=FRAMES_CONFIG)
     rows = []
     for corner in ENV_CORNERS:
         for gap in RECOVER_GAPS_MS:
