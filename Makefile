@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/homingwake.toml
 CORE_CONFIG := signoff/core.toml
-RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
+RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3.0
 
 .PHONY: all chain test test-python signoff tables wcd-table datasheet-curves datasheet-table clean
 
@@ -21,7 +21,7 @@ include model/model.mk
 chain: cosim layout
 	@# signoff sim exits 1 when a row at tt is missed (the 1.5 mV stretch row is); the pattern below still needs the 3 mV run
 	-$(SIGNOFF) sim $(CONFIG) chain --corner tt
-	$(PYTHON) benches/measure.py chain --payload 0xB4 --start 300e-6 --data $(RUN)/chain.dat --show
+	$(PYTHON) benches/measure.py chain --payload 0xB4 --start 300e-6 --amp-mv 3 --data $(RUN)/chain.dat --show
 
 # Run every test, then the whole sign-off
 test: cosim test-python test-logic test-logic-fault signoff

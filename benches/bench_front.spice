@@ -2,7 +2,12 @@ front end bring-up: tank, gain and detector
 .include $ROOT/benches/tank.spice
 .include $ROOT/cells/hw_core.spice
 .param amp_mv=3
-.param emf = {amp_mv*1e-3/20}
+* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run below
+.param tank_gain = 20
+.param emf = {amp_mv*1e-3/tank_gain}
+.csparam amp_value = {amp_mv}
+* listen_op = 1 holds PRE low for the AC run's listening point
+.param listen_op = 1
 
 * bench bias standing in for hw_ref
 vdd vdd 0 {vdd}
@@ -13,10 +18,11 @@ ib vdd nb 100n
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vvb vb 0 0.772
 vvcm vcm 0 0.772
-vpre pre 0 pwl(0 {vdd} 50u {vdd} 51u 0)
+vpre pre 0 pwl(0 {(1-listen_op)*vdd} 50u {(1-listen_op)*vdd} 51u 0)
 
 * carrier on from 300 us to 700 us
-bcar emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 1 : 0)
+bcar emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > 300u && time < 700u ? 1 : 0)
+vemf emf emfs dc 0 ac 1
 
 xtank inp inn vcm emf hw_tank
 xcore vdd 0 vdd inp inn nb vb pre pre t1p t1n t2p t2n env hw_core
@@ -28,6 +34,16 @@ cdout dout 0 5f
 
 .control
 set num_threads=1
+
+* take the tank's gain at 125 kHz with the front end listening, then rerun with PRE from the start
+op
+ac lin 1 125k 125k
+let tank_gain = abs(v(inp) - v(inn))
+echo "tank_gain = $&tank_gain"
+alterparam tank_gain = $&tank_gain
+alterparam listen_op = 0
+reset
+
 save v(env) v(inp) v(inn) v(t1p) v(t1n) v(t2p) v(t2n) i(vdd)
 tran 0.2u 1000u 0 0.2u
 meas tran env_idle avg v(env) from=250u to=295u
@@ -49,7 +65,9 @@ let gain1 = t1/vt
 let gain2 = t2/t1
 echo "env_step_mv = $&step"
 echo "ripple_mv = $&ripple"
+let vtank_error_pct = abs(vtank/amp_value - 1)*100
 echo "vtank_mv = $&vtank"
+echo "vtank_error_pct = $&vtank_error_pct"
 echo "gain1 = $&gain1"
 echo "gain2 = $&gain2"
 echo "env_idle = $&env_idle"

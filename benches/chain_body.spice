@@ -4,18 +4,23 @@
 * chgtol=3e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
 * (doc/failures/latch_numerics.rst); 1e-15 and 1e-16 stalled the tank's source branch in this deck.
 .options reltol=3e-4 rshunt=1e14 chgtol=3e-15
+* the trapezoidal rule detunes the Q = 20 tank as the step grows (0.5 us alone costs 15 % of its amplitude),
+* so the step is capped where every chain deck carries the tank within 3 % of the AC amplitude
+.csparam max_step = 0.5u
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-* supply and enable with a real edge
+* supply and enable with a real edge; en_op = 1 holds EN high for the AC run's listening point
+.param en_op = 1
 vdd vdd 0 {vdd}
-ven ens 0 pwl(0 0 10u 0 10.1u {vdd})
+ven ens 0 pwl(0 {en_op*vdd} 10u {en_op*vdd} 10.1u {vdd})
 ren ens en 2k
 cen en 0 20f
 
 * carrier: the judged frame (mod) and an optional earlier frame (modf) at its own amplitude
-bemf emf 0 v = sin(2*3.14159265*125e3*time)*({emf}*v(mod) + {emf_first}*v(modf))
+bemf emfs 0 v = sin(2*3.14159265*125e3*time)*({emf}*v(mod) + {emf_first}*v(modf))
+vemf emf emfs dc 0 ac 1
 
 xtank inp inn vcm emf hw_tank
 xrx vdd 0 en inp inn vcm dout rdy hw_rx
@@ -41,6 +46,16 @@ aout [wake_d valid_d bit_d] [wake valid bit] from_logic
 
 .control
 set num_threads=1
+
+* take the tank's gain at 125 kHz with the receiver listening, then rerun from power-down
+op
+ac lin 1 125k 125k
+let tank_gain = abs(v(inp) - v(inn))
+echo "tank_gain = $&tank_gain"
+alterparam tank_gain = $&tank_gain
+alterparam en_op = 0
+reset
+
 * each deck sets slicer_shift; a non-zero value moves the mean comparator's ENV-side input
 * device by that threshold shift, which moves the slicer's offset by the same amount
 if slicer_shift ne 0
@@ -50,7 +65,7 @@ if slicer_shift ne 0
   echo "slicer shift applied: $&vth_nominal to $&vth_applied"
 end
 save v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done) v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) v(inp) v(inn) v(rdy) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
-tran 0.5u $&tstop 0 0.5u
+tran 0.5u $&tstop 0 $&max_step
 let vtank = v(inp) - v(inn)
 wrdata chain.dat v(xrx.env) v(xrx.xslicer.thr) v(dout) v(bit) v(valid) vtank v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 wrdata latch.dat v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done)

@@ -3,10 +3,10 @@ chain_lead01: one frame of four payload bits that start with the bits 01
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.19 gives amp_mv in steady carrier with the pads and input gates detuning the tank (benches/tank_cal.spice);
-* short runs can ring above that, and vtank_mv prints what arrived in the longest one
-.param emf = {amp_mv*1e-3/20*1.19}
-.param emf_first = {0*1e-3/20*1.19}
+* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run of chain_body
+.param tank_gain = 20
+.param emf = {amp_mv*1e-3/tank_gain}
+.param emf_first = {0*1e-3/tank_gain}
 .csparam tstop = 3.3m
 .csparam slicer_shift = 0
 

@@ -281,6 +281,13 @@ def figures(data, halves, start, sent_bits, judged_from, burst, nominal):
     return result
 
 
+def vtank_error(vtank_mv, amp_mv):
+    """Distance of the tank's amplitude from the deck's amp_mv, in percent."""
+    if not amp_mv > 0:
+        raise MeasureError(f"amp_mv must be positive, not {amp_mv:g}")
+    return 100 * abs(vtank_mv / amp_mv - 1)
+
+
 def latch_flips(latch):
     """Count rises of the window latch with no SET near them, and falls with no RST or end of the window."""
     time = latch["time"]
@@ -321,9 +328,17 @@ def main(argv=None):
     parser.add_argument("--fall-mv", type=float, default=5.4, help="nominal falling trip of ENV - THR")
     parser.add_argument("--peak-rise-mv", type=float, default=-20.0, help="nominal rising trip of EA - PK")
     parser.add_argument("--peak-fall-mv", type=float, default=-25.0, help="nominal falling trip of EA - PK")
+    parser.add_argument("--amp-mv", type=float, default=None,
+                        help="the deck's amp_mv, for vtank_error_pct (default: $SIGNOFF_AMP_MV)")
     parser.add_argument("--show", action="store_true", help="also print the trips and the sent and recovered pattern")
     args = parser.parse_args(argv)
 
+    amp_mv = args.amp_mv
+    if amp_mv is None:
+        if not os.environ.get("SIGNOFF_AMP_MV"):
+            print("measure: no amplitude for vtank_error_pct: give --amp-mv or set SIGNOFF_AMP_MV", file=sys.stderr)
+            return 1
+        amp_mv = float(os.environ["SIGNOFF_AMP_MV"])
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = args.data or os.path.join(folder, f"{args.kind}.dat")
     latch_path = args.latch or os.path.join(os.path.dirname(path), "latch.dat")
@@ -337,6 +352,7 @@ def main(argv=None):
     try:
         data = load(path)
         result = figures(data, halves, args.start, sent, judged_from, burst, nominal)
+        result["vtank_error_pct"] = vtank_error(result["vtank_mv"], amp_mv)
         if not args.no_latch:
             result["latch_flips"] = latch_flips(load(latch_path, LATCH_COLUMNS))
         trips = read_trips(data, judged_span(halves, args.start, judged_from), nominal) if args.show else None

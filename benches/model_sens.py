@@ -54,10 +54,11 @@ def model_deck(amp_mv, model_file, vdd):
     return f"{title} (model)\n{extract.on_model(body, model_file, vdd).replace('$ROOT', str(ROOT))}"
 
 
-def run_burst(folder, deck, model):
+def run_burst(folder, deck, model, amp_mv):
     """Run one burst deck and judge it as the burst bench does. Returns (passed, figures)."""
     extract.run_deck(folder, "burst", deck)
-    judged = subprocess.run(MEASURE + ["--data", str(folder / "burst.dat")] + (["--no-latch"] if model else []),
+    judged = subprocess.run(MEASURE + ["--data", str(folder / "burst.dat"), "--amp-mv", f"{amp_mv:.6g}"]
+                            + (["--no-latch"] if model else []),
                             capture_output=True, text=True)
     if judged.returncode != 0:
         raise BenchError(f"{folder}: measure.py failed: {judged.stderr.strip()}")
@@ -88,7 +89,7 @@ class Search:
         self.runs += len(amplitudes)
         with ThreadPoolExecutor(max_workers=2) as pool:
             outcomes = list(pool.map(
-                lambda amp: run_burst(self.folder / f"amp_{amp:.4f}", self.deck(amp), self.model), amplitudes))
+                lambda amp: run_burst(self.folder / f"amp_{amp:.4f}", self.deck(amp), self.model, amp), amplitudes))
         for amp, (passed, figures) in zip(amplitudes, outcomes):
             self.results[amp] = passed
             log(f"{self.name} {amp:.4f} mV: {'pass' if passed else 'fail'}, toggles_ok = {figures['toggles_ok']:g}, "

@@ -3,26 +3,33 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* 1.19 gives amp_mv in steady carrier with the pads and input gates detuning the tank (benches/tank_cal.spice);
-* short runs can ring above that, and vtank_mv prints what arrived in the longest one
-.param emf = {amp_mv*1e-3/20*1.19}
+* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run below
+.param tank_gain = 20
+.param emf = {amp_mv*1e-3/tank_gain}
+.csparam amp_value = {amp_mv}
 .param tcar = 10
 
 * EN rises at 0 from power-down, no carrier until tcar
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4
+* the trapezoidal rule detunes the tank as the step grows, so the carrier run's step is capped where
+* the tank stays within 3 % of the AC amplitude
+.csparam max_step = 0.5u
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
+* en_op = 1 holds EN high for the AC run's listening point
+.param en_op = 1
 vdd vdd 0 {vdd}
-ven ens 0 pwl(0 0 0.1u {vdd})
+ven ens 0 pwl(0 {en_op*vdd} 0.1u {vdd})
 ren ens en 2k
 cen en 0 20f
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
-bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
+bemf emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
+vemf emf emfs dc 0 ac 1
 
 xtank inp inn vcm emf hw_tank
 xrx vdd 0 en inp inn vcm dout rdy hw_rx
@@ -31,7 +38,17 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
+
+* take the tank's gain at 125 kHz with the receiver listening, then rerun from power-down
+op
+ac lin 1 125k 125k
+let tank_gain = abs(v(inp) - v(inn))
+echo "tank_gain = $&tank_gain"
+alterparam tank_gain = $&tank_gain
+alterparam en_op = 0
+reset
+
+save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout) v(inp) v(inn)
 
 * run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
@@ -64,7 +81,7 @@ set settle_us = $&t_settle_us
 set stop_time = $&t_stop
 alterparam tcar = $carrier_start
 reset
-tran 0.5u $stop_time 0 0.5u
+tran 0.5u $stop_time 0 $&max_step
 let t_car = $carrier_start
 let t_settle_us = $settle_us
 let first = -1
@@ -80,6 +97,17 @@ let lag2 = (rise2 - t_car - 500u)*1e6 - t_first_us
 let lag3 = (rise3 - t_car - 1000u)*1e6 - t_first_us
 echo "t_first_us = $&t_first_us"
 echo "stream_lag_us = $&lag3"
+
+* tank amplitude over the last 60 us of the third carrier run
+let vt = v(inp) - v(inn)
+let read_from = t_car + 1190u
+let read_to = t_car + 1250u
+let settled = 0
+meas tran settled max vt from=$&read_from to=$&read_to
+let vtank_mv = settled*1e3
+let vtank_error_pct = abs(vtank_mv/amp_value - 1)*100
+echo "vtank_mv = $&vtank_mv"
+echo "vtank_error_pct = $&vtank_error_pct"
 if first gt 0
   if abs(lag2) lt 60
     if abs(lag3) lt 60

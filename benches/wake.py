@@ -21,9 +21,9 @@ COSIM = ROOT / "build" / "cosim" / "hw_logic_cosim.so"
 MISSES = ROOT / "tests" / "logic" / "wake_misses.txt"
 COLUMNS = ["wake", "valid", "bit", "vtank"]
 
-# EMF calibration at trtol=1 (vtank_fine_mv of benches/tank_cal.spice), as in the burst deck
-# The chain's factor of 1.19 also makes up for the tank damping that the default trtol adds on
-# transistors, which the model's deck does not show, so with it the model's tank reads 3.49 mV.
+# EMF per mV of amp_mv, fixed for the model's deck at trtol=1 and a 0.5 us step, where a factor of
+# 1.19 put 3.49 mV on the model's tank, so 1.031 puts about 3.0 mV on it. The logic cases judge
+# only the decoded frames, so this deck takes no AC run of its own.
 EMF_PER_MV = 1e-3 / 20 * 1.031
 FRAME_START = 300e-6
 TAIL = 1.2e-3

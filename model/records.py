@@ -60,7 +60,8 @@ def run(case, folder, model_file, vdd):
     except extract.ExtractError as problem:
         return {"status": str(problem)}
     judged = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), "chain", "--payload", PAYLOAD,
-                             "--start", f"{START:g}", "--data", str(work / "chain.dat"), "--no-latch"],
+                             "--start", f"{START:g}", "--amp-mv", f"{amp_mv:g}", "--data", str(work / "chain.dat"),
+                             "--no-latch"],
                             capture_output=True, text=True)
     if judged.returncode != 0:
         return {"status": f"measure failed: {judged.stderr.strip()}"}

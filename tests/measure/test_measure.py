@@ -395,7 +395,8 @@ def latch_rows(time, flips=(), resets=(), ends=(), vdd=1.8):
 def run_main(tmp_path, capsys, rows, *options):
     path = write(tmp_path / "chain.dat", rows)
     write(tmp_path / "latch.dat", latch_rows([row[0] for row in rows]))
-    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), *options])
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), "--amp-mv", "3",
+                           *options])
     out = capsys.readouterr().out
     printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     return status, {name: float(value) for name, value in printed.items()}
@@ -407,7 +408,7 @@ def test_main_prints_every_figure_and_uses_nominal_peak_trips(tmp_path, capsys):
     status, printed = run_main(tmp_path, capsys, rows)
     assert status == 0
     assert set(printed) == {"bits_rx", "bits_ok", "margin_mv", "idle_margin_mv", "env_step_mv",
-                            "run_error_us", "vtank_mv", "ripple_mv", "shortest_run_us", "latch_flips"}
+                            "run_error_us", "vtank_mv", "ripple_mv", "shortest_run_us", "latch_flips", "vtank_error_pct"}
     assert printed["latch_flips"] == 0
     # POK never switches, so the on-runs clear the -20 mV default by 20 mV and the mean path's 30 mV
     assert printed["margin_mv"] == pytest.approx(20.0, abs=0.1)
@@ -504,12 +505,14 @@ def test_repeated_time_is_dropped_and_backward_time_fails(tmp_path):
 
 def test_main_exits_nonzero_without_data(tmp_path, capsys):
     print("command: no data or garbled data gives a non-zero exit and no figure")
-    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(tmp_path / "x.dat")])
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(tmp_path / "x.dat"),
+                           "--amp-mv", "3"])
     assert status == 1
     assert "=" not in capsys.readouterr().out
     path = tmp_path / "burst.dat"
     path.write_text("\n".join(ten_columns(t, [1, 2, 3, 4, 5, 6, 7, 8, 9, "1.0.0"]) for t in range(20)) + "\n")
-    status = measure.main(["burst", "--payload", "0x5", "--bits", "4", "--start", "600e-6", "--data", str(path)])
+    status = measure.main(["burst", "--payload", "0x5", "--bits", "4", "--start", "600e-6", "--data", str(path),
+                           "--amp-mv", "3"])
     assert status == 1
     captured = capsys.readouterr()
     assert "=" not in captured.out
@@ -556,9 +559,51 @@ def test_missing_latch_file_fails_unless_the_deck_runs_the_model(tmp_path, capsy
     print("command: a deck of the transistors must write latch.dat, the model's deck says it has none")
     rows = synthetic(frame.frame_halves(BITS), 300e-6, 4.2e-3, bits=BITS)
     path = write(tmp_path / "chain.dat", rows)
-    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path)])
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), "--amp-mv", "3"])
     assert status == 1
     assert "latch.dat" in capsys.readouterr().err
-    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), "--no-latch"])
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path), "--amp-mv", "3",
+                           "--no-latch"])
     assert status == 0
     assert "latch_flips" not in capsys.readouterr().out
+
+
+def test_vtank_error_known_answer():
+    print("vtank: 2.91 mV against 3 mV is 3 %, a factor of 2 either way is 50 or 100 %")
+    assert measure.vtank_error(3.0, 3.0) == pytest.approx(0.0, abs=1e-12)
+    assert measure.vtank_error(2.91, 3.0) == pytest.approx(3.0, rel=1e-9)
+    assert measure.vtank_error(3.09, 3.0) == pytest.approx(3.0, rel=1e-9)
+    assert measure.vtank_error(6.0, 3.0) == pytest.approx(100.0, rel=1e-9)
+    assert measure.vtank_error(1.5, 3.0) == pytest.approx(50.0, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.vtank_error(3.0, 0.0)
+
+
+def test_main_vtank_error_from_option_or_environment(tmp_path, capsys, monkeypatch):
+    print("command: vtank_error_pct against --amp-mv or SIGNOFF_AMP_MV, and no figure without either")
+    rows = synthetic(frame.frame_halves(BITS), 300e-6, 4.2e-3, bits=BITS)
+    monkeypatch.delenv("SIGNOFF_AMP_MV", raising=False)
+    status, printed = run_main(tmp_path, capsys, rows)
+    assert status == 0
+    assert printed["vtank_error_pct"] == pytest.approx(0.0, abs=1.0)
+
+    # a tank at twice or half the amplitude that the deck asked for
+    path = tmp_path / "chain.dat"
+    for amplitude, error in (("1.5", 100.0), ("6", 50.0)):
+        status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path),
+                               "--amp-mv", amplitude])
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert status == 0
+        assert float(printed["vtank_error_pct"]) == pytest.approx(error, rel=0.02)
+
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert "=" not in captured.out
+    assert "SIGNOFF_AMP_MV" in captured.err
+
+    monkeypatch.setenv("SIGNOFF_AMP_MV", "3.0")
+    status = measure.main(["chain", "--payload", "0xB4", "--start", "300e-6", "--data", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert status == 0
+    assert float(printed["vtank_error_pct"]) == pytest.approx(0.0, abs=1.0)

@@ -54,8 +54,9 @@ def test_need_missing_figure():
 
 
 def search_with_threshold(monkeypatch, threshold, guess, width_db, resolution_db, budget):
-    def fake_burst(folder, deck, model):
+    def fake_burst(folder, deck, model, amp_mv):
         amp = float(deck)
+        assert amp == amp_mv
         passed = amp >= threshold
         return passed, {"toggles_ok": 1.0 if passed else 0.0, "margin_mv": amp - threshold, "vtank_mv": amp}
     monkeypatch.setattr(model_sens, "run_burst", fake_burst)
