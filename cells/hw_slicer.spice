@@ -45,7 +45,8 @@ XM2 B THR CS CS sky130_fd_pr__pfet_01v8_lvt w=40 l=6 ad=11.6 as=11.6 pd=80.58 ps
 * two L=16 in series rather than a narrower device, since a 1 um wide pfet carries three times its share
 * X grows by 1.31 from tt to ff_hot, against 1.07 for the ENV step and 1.04 for h. With one L=16
 * the rising trip left a 125 us carrier run at a true 3 mV too little overdrive at ff_hot with the
-* offset at +3 sigma, so X is about 2.8 mV smaller at every corner (doc/failures/slicer_offset_ff_hot.rst).
+* offset at +3 sigma, so X is about 2.8 mV smaller at every corner. The burst's distance at ff_hot
+* was set by its idle margin (terms xm2, xm4, xm9), which had the room (doc/failures/slicer_offset_ff_hot.rst).
 XMX NX PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMX2 A PB NX VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * extra current while the mean path reads low raises its rising trip, so h comes from a current ratio

@@ -568,16 +568,17 @@ The receiver is specified at the tank terminals. The bench tank is 7.2 mH
 resonates at 125 kHz, and is damped to Q = 20 by 113 kohm across the coil.
 With the EMF induced in series with the coil, the peak differential voltage
 at INP - INN is about Q times the EMF at resonance. The pads and the input
-gates add about 2 pF per pin and detune the tank slightly, so the benches
-need 1.19 times the ideal EMF for a given amplitude. Retune the capacitor
-for your coil so that the tank resonates at 125 kHz with the receiver
-connected.
+gates add about 2 pF per pin and detune the tank slightly. An AC analysis of
+the bench tank with the receiver listening gives |V(INP - INN)/EMF| = 19.9
+at 125 kHz at every corner, and each bench takes its EMF from that analysis.
+Retune the capacitor for your coil so that the tank resonates at 125 kHz
+with the receiver connected.
 
 A coil of N turns and effective area A in a field of peak flux density B
 delivers EMF = 2 pi f N A B. For the 3 mV sensitivity at Q = 20 you need an
-EMF of about 0.15 mV peak (0.18 mV with the bench tank's detuning). For
-example, with N A = 0.01 m^2 that is B = 0.18 mV / (2 pi 125 kHz 0.01 m^2),
-about 23 nT, or a field strength of about 18 mA/m. Keep the Q near 20. A
+EMF of about 0.15 mV peak (0.151 mV with the bench tank). For example, with
+N A = 0.01 m^2 that is B = 0.151 mV / (2 pi 125 kHz 0.01 m^2), about 19 nT,
+or a field strength of about 15 mA/m. Keep the Q near 20. A
 higher Q raises the sensitivity but slows the envelope, and the decoder
 needs each half-bit's edge within about 60 us of its place.
 

@@ -303,3 +303,41 @@ runs of the kit's models.
        startup bench with 20 mismatch samples at ss_cold is listed, and two
        splits of the PRE and PRET timers were tried and not kept
      - startup bench at every corner
+
+A later review compared the benches' tank amplitude with an AC analysis of
+the tank and the receiver. Rows 31 and 32 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Every chain deck's 3 mV frame carried 3.47 to 3.48 mV at the tank.
+       Its EMF factor of 1.19 came from a steady-carrier transient at a
+       0.5 us step, where the trapezoidal rule detunes the tank and loses
+       11 to 15 % of its amplitude, while the chain's own steps are
+       shorter. AC gives |V(INP - INN)/EMF| = 19.9 at 125 kHz. At a true
+       3 mV the chain's margins fell by about 4.5 mV, and chain_offset_hi
+       at ff_hot recovered 3 of its 4 bits.
+     - overstates sens_3mv, wake_tt and every chain row by 1.3 dB
+     - every deck that carries the tank takes its EMF from an AC run at
+       its own corner, with the receiver listening, and caps its time step;
+       the slicer's offset source was made smaller, which re-centres the
+       rising trip at the true amplitude
+       (doc/failures/slicer_offset_ff_hot.rst)
+     - vtank_chain, vtank_burst, vtank_startup and vtank_core rows (within
+       3 % of amp_mv); every chain row rerun at the true amplitude
+   * - 32
+     - A steady carrier through the tank at a 0.5 us step carries 2.54 mV
+       where AC and a 0.05 us step carry 2.99 mV, so an EMF from AC alone
+       would put about 2.5 mV into core_step and drop its ENV step at
+       ss_cold below 40 mV.
+     - breaks core_step if only the EMF changes
+     - core_step runs at a 0.25 us maximum step, which carries the tank
+       within 2.4 % of AC at every corner
+     - vtank_core row and core_step at every corner

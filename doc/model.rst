@@ -237,9 +237,10 @@ judged by benches/measure.py chain. It writes three files to model/records/,
 each headed by the command and commit that made it. amp_mv is the deck's EMF
 setting and vtank_mv what arrived at the tank.
 
-The chain deck's EMF setting gives 3.0 mV at the tank on the transistors
-(tank_cal, vtank_steady_mv at tt) but 3.49 mV on the model at the same
-amp_mv, so read the records by vtank_mv. The last run (model, tt, commit
+In that run the chain deck set its EMF with a fixed factor of 1.19, which
+gave 3.49 mV on the model at amp_mv = 3, so read the records by vtank_mv.
+The chain deck now takes its EMF from an AC run, and the records have not
+been rerun since. The last run (model, tt, commit
 c2aaf9e, with the 3.9 pF holds) gave:
 
 =================== ================================================ ==================

@@ -63,13 +63,13 @@ The runs behind the table:
      - chain deck of that commit (reltol 3e-4, EMF factor 1.03, about 2.6 mV in steady carrier)
    * - burst, ss_cold and ff_hot
      - commit f014d4e (peak path, PRET, VB and VCM followers, schematic core)
-     - burst deck of that commit (reltol 3e-4, trtol 1, EMF factor 1.031, 3 mV in steady carrier)
+     - burst deck of that commit (reltol 3e-4, trtol 1, EMF factor 1.031, about 3.0 mV at the tank in its transient and 3.08 mV by AC)
    * - burst, ss_cold and ff_hot, 3.9 pF holds
      - commit c265767 (hold capacitors at 3.9 pF, schematic core)
      - burst deck of that commit (as above, and chgtol 1e-16)
    * - burst at 2.45 mV, ss_cold, against Monte Carlo
      - commit c265767
-     - the same burst deck at amp_mv = 2.45
+     - the same burst deck at amp_mv = 2.45 (2.51 mV by AC)
 
 The first three rows were made before the peak path and PRET were built, at
 tt only. The burst analyses ran before the tolerance fix and the chain
@@ -77,6 +77,14 @@ analysis before the steady-carrier calibration, so those three were made
 with the tank below the specified 3 mV (doc/failures/tank_numerics.rst).
 Both rows of the before and after pair use the same deck, so they compare
 like with like.
+
+Every row was made with a fixed EMF factor, before the decks took their EMF
+from an AC run (doc/failures/tank_numerics.rst), and before the slicer's
+offset source was made two L=16 devices in series
+(commit 3e43748, doc/failures/slicer_offset_ff_hot.rst). The burst rows of
+commits f014d4e and c265767 carried about 3.0 mV at the tank, within 3 % of
+the specified amplitude, but their slicer had the larger X, so their
+distances describe that circuit. None of the rows has been rerun since.
 
 The chain row's β is not a valid distance. Its nominal margin is an outlier
 against almost every perturbed run, because the slicer's edge timing in the

@@ -34,10 +34,9 @@ Time tolerance
 --------------
 
 The burst deck, which the distance analysis and the Monte Carlo comparison
-run hundreds of times, runs at ``trtol=1``. That setting also damps the tank
-less (3.46 mV in steady carrier at tt against 3.01 mV with the chain's
-settings, vtank_fine_mv of the tank_cal bench), so the burst's EMF factor is
-1.031 in place of 1.19 and the tank still carries 3 mV. The chain decks keep
+run hundreds of times, runs at ``trtol=1``. That setting also shortens its
+steps, which keeps the tank within 3 % of its AC amplitude at a 0.5 us
+maximum step (doc/failures/tank_numerics.rst). The chain decks keep
 the default trtol, because it would double their run time in CI; their rows
 are met at every corner, but a flip of this kind in one of them would show
 as a shorter margin rather than a lost bit, and it was listed in

@@ -23,3 +23,37 @@ with it, so the factor is now 1.19, which gives 3.00 to 3.01 mV in steady
 carrier at all three corners. Every chain, burst and startup figure before
 that change was taken about 13 % below the specified amplitude, and the
 worst-case-distance results in wcd/results were made that way.
+
+Amplitude from AC
+-----------------
+
+The factor of 1.19 was itself a numerical artefact. The steady-carrier run
+that gave it used a 0.5 us step, where the trapezoidal rule detunes the
+Q = 20 tank by about 1.3 % and loses 15 % of its amplitude, while the chain
+decks' other events keep their steps shorter. With it every chain deck's
+"3 mV" frame carried 3.48 mV (vtank_mv 3.476 at tt on commit e2f4b32).
+
+Each deck that carries the tank now takes the EMF from its own AC run. The
+deck first solves the operating point with EN high (and PRE low in
+bench_front), which is the listening point, runs ``ac`` at 125 kHz with a
+1 V AC source in series with the EMF, sets tank_gain = |V(INP - INN)| and
+reruns from power-down with EMF = amp_mv/tank_gain. tank_gain is 19.91 at
+every corner (19.913 at tt, 19.915 at ss_cold and 19.912 at ff_hot), and
+19.94 with the receiver powered down. A steady carrier through the tank and
+the receiver, with the same EMF, gives this at tt:
+
+============ ========== ============
+Maximum step vtank_mv   Against AC
+============ ========== ============
+0.5 us       2.544      -15.2 %
+0.35 us      2.834      -5.5 %
+0.25 us      2.930      -2.3 %
+0.2 us       2.962      -1.3 %
+0.1 us       2.992      -0.3 %
+============ ========== ============
+
+Each deck then caps its step, and prints vtank_mv and vtank_error_pct,
+the distance of vtank_mv from amp_mv, which rows hold within 3 %. The chain
+decks stay at 0.5 us, because their steps are already shorter: the chain at
+tt carried 2.933 mV at 0.5 us, 2.933 mV at 0.4 us and 2.935 mV at 0.3 us.
+core_step, a steady carrier with few other events, needs 0.25 us.
