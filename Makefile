@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/homingwake.toml
 CORE_CONFIG := signoff/core.toml
-RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3.0
+RUN := build/signoff/homingwake.sim.chain/spec/chain/tt_amp_mv_3
 
 .PHONY: all chain test test-python signoff tables wcd-table datasheet-curves datasheet-table clean
 
