@@ -148,5 +148,4 @@ Cw18 OP VSS 5f
 Cw19 MOK VSS 5f
 Cw20 POK VSS 5f
 Cw21 PRETB VSS 5f
-Cw22 NX VSS 5f
 .ends hw_slicer
