@@ -15,7 +15,7 @@ startup: enable to settled threshold and first valid slicer edge
 .options reltol=3e-4
 * the trapezoidal rule detunes the tank as the step grows, so the carrier run's step is capped where
 * the tank stays within 3 % of the AC amplitude
-.csparam max_step = 0.25u
+.csparam max_step = 0.2u
 * start the power-down operating point with ENV at VSS, where its clamp holds it, because
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
