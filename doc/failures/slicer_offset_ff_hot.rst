@@ -56,7 +56,10 @@ Fix
 The gain and detector of hw_core are drawn, so the ENV step was left as it
 is and the slicer's offset source was made smaller. XMX is now two
 W=4 L=16 devices in series (XMX and XMX2). h, the delta of the peak path
-and every other device are unchanged. bench_slicer gives:
+and every other device are unchanged. bench_slicer (schematic, its fixed
+100 nA bias) gives the following, before on commit 23459e9 (``signoff sim
+signoff/homingwake.toml bench_slicer --corner tt,ss_cold,ff_hot``) and after
+on the same deck with the two devices in place of one:
 
 ======== ================ ================ ====================
 Corner   X before, after  h before, after  rising trip, after
@@ -67,12 +70,13 @@ ff_hot   11.06, 8.07 mV   7.55, 7.55 mV    11.85 mV (was 14.83)
 ======== ================ ================ ====================
 
 A narrower device (W=1, L=16) lowered X less at ff_hot than at tt, and
-stacks with a short device (L=16 over L=4, L=4 over L=16) moved it by less
-than 1 mV, so they were not used. An offset that follows the ENV step
+stacks with a short device (L=16 over L=4, L=4 over L=16) moved it by
+about 1 mV or less, so they were not used. An offset that follows the ENV step
 instead of U_T would need a device that the slicer does not have. The
 smaller X moves about 2.8 mV from the idle margin to the carrier runs'
 margin at every corner, which brings the two close together at a true
-3 mV.
+3 mV. At ff_hot with the offset at -3 sigma the idle margin is the side
+that pays, and it stays at 4.7 mV.
 
 Result
 ------
