@@ -33,10 +33,11 @@ Cause
 
 The waveforms of the failing run show the last payload half-bit, an
 isolated 125 us carrier run after 250 us of silence. ENV - THR reaches only
-22.5 mV in it, against a rising trip of 20.9 mV (X + h with the offset
-moved). The mean path rose 113 us after the carrier began and fell 32 us
-later, at a falling trip of 14.0 mV, and the decoder's three-sample filter
-dropped that pulse, so the last bit was lost.
+22.5 mV in it, against the mean path's rising trip of 20.9 mV with the
+offset moved. The mean path rose 113 us after the carrier began and fell
+32 us later, at its falling trip of 14.0 mV. That pulse is shorter than the
+three half-clock samples (46 us) that the decoder's filter needs at every
+clock phase, and the last bit was lost.
 
 The rising trip grows faster from tt to ff_hot than the ENV step. In
 bench_slicer (commit 23459e9) X grew by 1.31 from tt to ff_hot and h by
