@@ -94,14 +94,24 @@ Run: `signoff run signoff/core.toml` on commit a886ae4, hw_core extracted betwee
 <!-- end of results -->
 
 In the same run the startup bench gave t_ready_us = 107.9 at tt, 145.1 at
-ss_cold and 91.2 at ff_hot. The chain's slicer margin at 3 mV was 11.9 mV at
-tt, 9.6 mV at ss_cold and 12.0 mV at ff_hot, and at 300 mV 19.3 mV or more.
+ss_cold and 91.2 at ff_hot. The chain frames of that run carried 3.48 mV at
+the tank, because the decks then set their EMF with a fixed factor. Each
+deck now takes its EMF from its own AC run (doc/failures/tank_numerics.rst),
+and the slicer's offset source is smaller
+(doc/failures/slicer_offset_ff_hot.rst). On commit 0abf886 (extracted core,
+`signoff sim signoff/homingwake.toml chain --corner CORNER --at amp_mv=A`)
+the chain's slicer margin at a true 3 mV (vtank_mv 2.93) is 9.9 mV at tt,
+8.3 mV at ss_cold and 9.8 mV at ff_hot, and at 300 mV 20.9 mV or more. On
+commit d586c30 (`signoff sim signoff/homingwake.toml startup --corner
+CORNER`) the startup bench gives t_ready_us = 107.2 at tt, 144.0 at ss_cold
+and 91.6 at ff_hot.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
 transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB).
 The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
 failure, and the flow routed hw_logic (476 cells) with no violation. The
-worst-case distance of the burst margin is 3.28 at ss_cold and 4.75 at
-ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench
+worst-case distance of the burst margin was 3.28 at ss_cold and 4.75 at
+ff_hot (schematic, commit c265767, doc/wcd.rst), with the earlier offset
+source. The decoder testbench
 passes 4387 cases and fails 8 listed misses, and the correlator testbench
 passes 167 cases (doc/decoder.rst). doc/datasheet.rst has the figures over
 the corners. `.ci/run` on a clean clone of commit a886ae4, with an empty
