@@ -102,7 +102,7 @@ and the slicer's offset source is smaller
 `signoff sim signoff/homingwake.toml chain --corner CORNER --at amp_mv=A`)
 the chain's slicer margin at a true 3 mV (vtank_mv 2.93) is 9.9 mV at tt,
 8.3 mV at ss_cold and 9.8 mV at ff_hot, and at 300 mV 20.9 mV or more. On
-commit d586c30 (`signoff sim signoff/homingwake.toml startup --corner
+commit d586c30 (extracted core, `signoff sim signoff/homingwake.toml startup --corner
 CORNER`) the startup bench gives t_ready_us = 107.2 at tt, 144.0 at ss_cold
 and 91.6 at ff_hot.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
