@@ -56,4 +56,20 @@ Each deck then caps its step, and prints vtank_mv and vtank_error_pct,
 the distance of vtank_mv from amp_mv, which rows hold within 3 %. The chain
 decks stay at 0.5 us, because their steps are already shorter: the chain at
 tt carried 2.933 mV at 0.5 us, 2.933 mV at 0.4 us and 2.935 mV at 0.3 us.
-core_step, a steady carrier with few other events, needs 0.25 us.
+core_step, a steady carrier with few other events, needs 0.25 us. The
+startup stream needs 0.2 us, because 0.25 us left its tank 2.96 % low at tt
+and its 250 us carrier runs end about 0.7 % short of the settled amplitude.
+The burst, at ``trtol=1``, stays at 0.5 us. bench_front keeps its 0.2 us.
+
+vtank_error_pct of each deck, from ``signoff sim`` of that bench at the
+corner (extracted core, amp_mv = 3 unless given):
+
+============================ ============ ======= ======= =======
+Deck, maximum step           Commit       tt      ss_cold ff_hot
+============================ ============ ======= ======= =======
+chain, 0.5 us                0abf886      2.24 %  2.24 %  2.27 %
+chain at 300 mV, 0.5 us      0abf886      0.70 %  0.87 %  0.61 %
+core_step, 0.25 us           8170f13      2.22 %  2.20 %  2.22 %
+startup, 0.2 us              d586c30      1.76 %  1.81 %  1.80 %
+bench_front, 0.2 us          8170f13      1.28 %  1.26 %  1.30 %
+============================ ============ ======= ======= =======
