@@ -65,6 +65,11 @@ Slicer
   20 mV at tt, 22 mV at ss_cold and 15 mV at ff_hot, from a reference
   current against a pair in moderate inversion, so it does not track
   absolute temperature as the plan asked.
+- X is about 5.6 mV at tt, 4.3 mV at ss_cold and 8.1 mV at ff_hot
+  (bench_slicer), below the plan's 7 to 10 mV, and h is about 7 mV. At a
+  true 3 mV the carrier runs had about 4 mV less margin than the idle
+  interval, and X grows faster from tt to ff_hot than the ENV step, so the
+  offset source was made smaller to re-centre the rising trip between them.
 - Each comparator switches its own hysteresis current, and DOUT is the NOR
   of both comparators' low outputs and PRET.
 - While the idle timer is armed, PK is tied to EA and FAST keeps THR at
