@@ -60,7 +60,7 @@ W=4 L=16 devices in series (XMX and XMX2). h, the delta of the peak path
 and every other device are unchanged. bench_slicer (schematic, its fixed
 100 nA bias) gives the following, before on commit 23459e9 (``signoff sim
 signoff/homingwake.toml bench_slicer --corner tt,ss_cold,ff_hot``) and after
-on the same deck with the two devices in place of one:
+with the same command on commit 71a8c32:
 
 ======== ================ ================ ====================
 Corner   X before, after  h before, after  rising trip, after
