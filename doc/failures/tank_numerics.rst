@@ -73,3 +73,7 @@ core_step, 0.25 us           8170f13      2.22 %  2.20 %  2.22 %
 startup, 0.2 us              d586c30      1.76 %  1.81 %  1.80 %
 bench_front, 0.2 us          8170f13      1.28 %  1.26 %  1.30 %
 ============================ ============ ======= ======= =======
+
+The burst at 0.5 us and ``trtol=1`` gave 2.56 to 2.70 % over its 20
+mismatch samples at ss_cold (``signoff sim signoff/homingwake.toml burst
+--corner ss_cold --samples 20``, commit d586c30).
