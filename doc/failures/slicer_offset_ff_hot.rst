@@ -100,6 +100,13 @@ chain_offset_hi   ff_hot   3      4/4  6.06      18.23          53.2 mV
 chain_offset_lo   ff_hot   3      4/4  14.73     4.67           53.2 mV
 ================= ======== ====== ==== ========= ============== =========
 
+chain_lead00, chain_lead01 and chain_lead11 recovered 4 of 4 bits at 3 and
+300 mV at every corner, with margin_mv of 7.50 mV or more at 3 mV and
+19.6 mV or more at 300 mV, and idle margins of 7.22 mV or more. The burst
+with 20 mismatch samples at ss_cold (``--samples 20``, commit d586c30)
+toggled correctly in all 20, with margin_mv from 3.13 to 13.0 mV and no
+latch flip.
+
 The ENV ripple at the end of the sync at ff_hot is 1.01 mV at 3 mV and
 2.73 mV at 300 mV, and no chain run printed a latch flip. In chain_offset_hi
 the window latch of hw_pre changed state at 2699.7 us with SET, RST and DONE

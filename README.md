@@ -107,6 +107,10 @@ CORNER`) the startup bench gives t_ready_us = 107.2 at tt, 144.0 at ss_cold
 and 91.6 at ff_hot.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
 transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB).
+With the AC amplitude and the smaller offset source, `signoff sim
+signoff/homingwake.toml model_sens --corner tt` on commit 745e2c9 (extracted
+core) gives 1.45 mV on the model and 1.41 mV on the transistors (delta_db
+0.222, with a transistor bracket of 0.11 dB).
 The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
 failure, and the flow routed hw_logic (476 cells) with no violation. The
 worst-case distance of the burst margin was 3.28 at ss_cold and 4.75 at
