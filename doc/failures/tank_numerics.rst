@@ -40,7 +40,9 @@ bench_front), which is the listening point, runs ``ac`` at 125 kHz with a
 reruns from power-down with EMF = amp_mv/tank_gain. tank_gain is 19.91 at
 every corner (19.913 at tt, 19.915 at ss_cold and 19.912 at ff_hot), and
 19.94 with the receiver powered down. A steady carrier through the tank and
-the receiver, with the same EMF, gives this at tt:
+the receiver, with the same EMF, gives this at tt (a hand-run deck on the
+netlists of commit e2f4b32, extracted core, carrier on from 100 us and the
+tank read from 800 to 900 us):
 
 ============ ========== ============
 Maximum step vtank_mv   Against AC
