@@ -1,7 +1,8 @@
 Tank numerics
 =============
 
-Every figure here is from the schematic (transistors, estimated wire loads), in the benches named.
+Every figure before the section on the amplitude from AC is from the schematic (transistors,
+estimated wire loads), in the benches named. That section's figures are from the extracted core.
 
 Two worst-case-distance runs of the chain stopped with "timestep too small"
 on the tank's source branch at a carrier edge, at default tolerances, while
