@@ -24,9 +24,10 @@ ss_cold  5.75      9.77           41.5 mV   not read
 ff_hot   6.53      14.52          52.9 mV   14.32 / 7.28 mV
 ======== ========= ============== ========= ==========================
 
-The idle margin does not depend on the carrier, so the true amplitude took
-about 4.5 mV from the carrier runs' margin at every corner and nothing from
-the idle interval's.
+Against the margins of 11.9, 9.6 and 12.0 mV that the chain gave at 3.48 mV
+(commit a886ae4), the true amplitude took 3.9 to 5.5 mV from the carrier
+runs' margin, while the idle margin, which no carrier reaches, moved by
+0.3 mV at tt (11.73 mV at 3.48 mV).
 
 Cause
 -----
