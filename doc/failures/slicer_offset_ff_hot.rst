@@ -27,7 +27,7 @@ ff_hot   6.53      14.52          52.9 mV   14.32 / 7.28 mV
 Against the margins of 11.9, 9.6 and 12.0 mV that the chain gave at 3.48 mV
 (commit a886ae4), the true amplitude took 3.9 to 5.5 mV from the carrier
 runs' margin, while the idle margin, which no carrier reaches, moved by
-0.3 mV at tt (11.73 mV at 3.48 mV).
+0.3 mV at tt (11.73 mV at 3.48 mV on commit e2f4b32).
 
 Cause
 -----
