@@ -32,7 +32,7 @@ datasheet.
 | hw_ref | cells/hw_ref.spice | beta multiplier (K = 8, res_high_po), start-up, NB unit of 100 nA, VB and VCM from NMOS source followers whose replica diode sits in each listening leg |
 | hw_gain | cells/hw_gain.spice | two source-coupled NMOS stages on 600 kohm res_high_po loads, each AC-coupled through 2 pF MIM and 5 Mohm res_xhigh_po |
 | hw_det | cells/hw_det.spice | three follower pairs (tank, second stage input, detector input) peak-holding on 3.9 pF, summed 1:1:3 into a 10 us filter |
-| hw_slicer | cells/hw_slicer.spice | mean path: THR = ENV through 40 Mohm onto 25 pF (1 ms), low-Vt PMOS comparator with a built-in offset X of about 8 mV and about 6 mV of hysteresis; peak path: PK holds the peak of a follower copy of ENV on 20 pF, and a second comparator trips about 20 mV below it; DOUT needs both |
+| hw_slicer | cells/hw_slicer.spice | mean path: THR = ENV through 40 Mohm onto 25 pF (1 ms), low-Vt PMOS comparator with a built-in offset X of about 5.6 mV and about 7 mV of hysteresis; peak path: PK holds the peak of a follower copy of ENV on 20 pF, and a second comparator trips about 20 mV below it; DOUT needs both |
 | hw_pre | cells/hw_pre.spice | PRE for about 50 us after the reference starts, then PRET for about 5 us more, RDY after PRET, a FAST window of about 1 ms, and an idle timer that re-arms FAST after about 1 ms of silence and ties PK to ENV's copy while armed |
 | hw_core | cells/hw_core.spice, layout/core.py | hw_gain and hw_det, drawn by a gdstk script and signed off on its own in signoff/core.toml |
 | hw_rx | cells/hw_rx.spice | the analog top, instances only |
@@ -94,14 +94,28 @@ Run: `signoff run signoff/core.toml` on commit a886ae4, hw_core extracted betwee
 <!-- end of results -->
 
 In the same run the startup bench gave t_ready_us = 107.9 at tt, 145.1 at
-ss_cold and 91.2 at ff_hot. The chain's slicer margin at 3 mV was 11.9 mV at
-tt, 9.6 mV at ss_cold and 12.0 mV at ff_hot, and at 300 mV 19.3 mV or more.
+ss_cold and 91.2 at ff_hot. The chain frames of that run carried 3.48 mV at
+the tank, because the decks then set their EMF with a fixed factor. Each
+deck now takes its EMF from its own AC run (doc/failures/tank_numerics.rst),
+and the slicer's offset source is smaller
+(doc/failures/slicer_offset_ff_hot.rst). On commit 0abf886 (extracted core,
+`signoff sim signoff/homingwake.toml chain --corner CORNER --at amp_mv=A`)
+the chain's slicer margin at a true 3 mV (vtank_mv 2.93) is 9.9 mV at tt,
+8.3 mV at ss_cold and 9.8 mV at ff_hot, and at 300 mV 20.9 mV or more. On
+commit d586c30 (extracted core, `signoff sim signoff/homingwake.toml startup --corner
+CORNER`) the startup bench gives t_ready_us = 107.2 at tt, 144.0 at ss_cold
+and 91.6 at ff_hot.
 model_sens found a burst sensitivity of 1.65 mV on both the model and the
 transistors at tt (delta_db 0.000, with a transistor bracket of 0.11 dB).
+With the AC amplitude and the smaller offset source, `signoff sim
+signoff/homingwake.toml model_sens --corner tt` on commit 745e2c9 (extracted
+core) gives 1.45 mV on the model and 1.41 mV on the transistors (delta_db
+0.222, with a transistor bracket of 0.11 dB).
 The wake bench ran 33 cases on the model with hw_logic in d_cosim, with no
 failure, and the flow routed hw_logic (476 cells) with no violation. The
-worst-case distance of the burst margin is 3.28 at ss_cold and 4.75 at
-ff_hot (schematic, commit c265767, doc/wcd.rst). The decoder testbench
+worst-case distance of the burst margin was 3.28 at ss_cold and 4.75 at
+ff_hot (schematic, commit c265767, doc/wcd.rst), with the earlier offset
+source. The decoder testbench
 passes 4387 cases and fails 8 listed misses, and the correlator testbench
 passes 167 cases (doc/decoder.rst). doc/datasheet.rst has the figures over
 the corners. `.ci/run` on a clean clone of commit a886ae4, with an empty
