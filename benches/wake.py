@@ -21,10 +21,6 @@ COSIM = ROOT / "build" / "cosim" / "hw_logic_cosim.so"
 MISSES = ROOT / "tests" / "logic" / "wake_misses.txt"
 COLUMNS = ["wake", "valid", "bit", "vtank"]
 
-# EMF per mV of amp_mv, fixed for the model's deck at trtol=1 and a 0.5 us step, where a factor of
-# 1.19 put 3.49 mV on the model's tank, so 1.031 puts about 3.0 mV on it. The logic cases judge
-# only the decoded frames, so this deck takes no AC run of its own.
-EMF_PER_MV = 1e-3 / 20 * 1.031
 FRAME_START = 300e-6
 TAIL = 1.2e-3
 SILENCE = 20e-3
@@ -128,8 +124,8 @@ def identifier_nodes(identifier):
     return " ".join("vdd" if (identifier >> index) & 1 else "0" for index in range(15, -1, -1))
 
 
-def deck(case, model, vdd, osdi):
-    emf = case.amp_mv * EMF_PER_MV
+def deck(case, model, vdd, osdi, gain):
+    emf = case.amp_mv * 1e-3 / gain
     logic_inputs = " ".join(f"id{index}" for index in range(15, -1, -1))
     return f"""wake case {case.name}: {case.about}
 .include {model}
@@ -178,10 +174,50 @@ wrdata wake.dat v(wake) v(valid) v(bit) vtank
 """
 
 
-def simulate(case, model, vdd, osdi, folder):
+def gain_deck(model, vdd, osdi):
+    return f"""wake tank gain: |V(INP-INN)/EMF| at 125 kHz with the model listening
+.include {model}
+.include {ROOT / 'benches' / 'tank.spice'}
+.param vdd={vdd}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vemf emf 0 dc 0 ac 1
+xtank inp inn vcm emf hw_tank
+xrx vdd 0 en inp inn vcm dout rdy hw_rx_model
+
+.control
+set num_threads=1
+{osdi}
+op
+ac lin 1 125k 125k
+let tank_gain = abs(v(inp) - v(inn))
+echo "tank_gain = $&tank_gain"
+.endc
+.end
+"""
+
+
+def tank_gain(model, vdd, osdi, folder):
+    """|V(INP-INN)/EMF| of the tank at 125 kHz, with the model at its listening point."""
+    work = folder / "tank_gain"
+    try:
+        log = extract.run_deck(work, "run", gain_deck(model, vdd, osdi))
+    except extract.ExtractError as problem:
+        raise WakeError(str(problem)) from None
+    for line in log.splitlines():
+        match = extract.FIGURE_LINE.match(line)
+        if match and match[1].lower() == "tank_gain":
+            gain = float(match[2])
+            if not 1 < gain < 100:
+                raise WakeError(f"tank gain {gain:g} out of range (see {work / 'run.log'})")
+            return gain
+    raise WakeError(f"the AC run printed no tank_gain (see {work / 'run.log'})")
+
+
+def simulate(case, model, vdd, osdi, folder, gain):
     work = folder / case.name
     try:
-        extract.run_deck(work, "run", deck(case, model, vdd, osdi))
+        extract.run_deck(work, "run", deck(case, model, vdd, osdi, gain))
     except extract.ExtractError as problem:
         raise WakeError(str(problem)) from None
     return read_run(case, work / "wake.dat")
@@ -267,11 +303,15 @@ def main(argv=None):
         except extract.ExtractError as problem:
             raise WakeError(str(problem)) from None
 
+        # Take the EMF per mV from the tank's AC gain
+        gain = tank_gain(model, vdd, osdi, folder)
+        print(f"tank_gain = {gain:.6g}", flush=True)
+
         # Run the cases two at a time
         print(f"wake: {len(selected)} cases in {folder}", flush=True)
         results = []
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = [(case, pool.submit(simulate, case, model, vdd, osdi, folder)) for case in selected]
+            runs = [(case, pool.submit(simulate, case, model, vdd, osdi, folder, gain)) for case in selected]
             for case, run in runs:
                 data = run.result()
                 passed, detail, delay = judge(case, data, 0.5 * vdd)
@@ -300,6 +340,9 @@ def summary(results):
     for amp_mv in sorted({case.amp_mv for case, _, _, amplitude in results if amplitude is not None}):
         measured = [amplitude for case, _, _, amplitude in results if amplitude is not None and case.amp_mv == amp_mv]
         figures[f"vtank_{amp_mv:g}mv".replace(".", "p")] = min(measured)
+    errors = [abs(amplitude / case.amp_mv - 1) * 100 for case, _, _, amplitude in results if amplitude is not None]
+    if errors:
+        figures["vtank_error_pct"] = max(errors)
     return figures
 
 

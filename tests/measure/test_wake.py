@@ -113,6 +113,8 @@ def test_summary_picks_worst(order):
     assert figures["wake_delay_us"] == pytest.approx(430.0)
     assert figures["vtank_3mv"] == pytest.approx(3.1)
     assert figures["vtank_300mv"] == pytest.approx(350.0)
+    # the worst of 3.4, 3.1 and 3.2 against 3 mV and 350 against 300 mV
+    assert figures["vtank_error_pct"] == pytest.approx(100 * 50 / 300)
 
 
 def test_missing_run(tmp_path):

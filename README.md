@@ -135,7 +135,9 @@ judges every row of the specification. Only a run whose last line is SIGNOFF
 PASS is signed off.
 
 Run the main job, one frame at 3 mV through the chain at the typical corner,
-which prints the figures and the recovered pattern:
+which builds the logic's cosimulation library, the layout and the model
+first, then prints the figures and the sent and recovered pattern. `.ci/run`
+runs it on its clean checkout before the tests:
 
     make chain
 
@@ -151,7 +153,9 @@ tools/gmid_lookup.py), `make wcd` runs the worst-case-distance analysis of
 wcd/runs.txt, `make wcd-mc` compares the burst margin's geometric yield
 with Monte Carlo, `make wcd-direction` walks its worst-case direction, `make wcd-table` writes the committed table of distances,
 `make crossings` runs the block benches at the range crossings into
-doc/crossings.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
+doc/crossings.rst, `make frames` runs the two-frame cases (a second frame
+after 2 ms of idle at 3 and 300 mV, and a 3 mV frame 2.5 ms after a 300 mV
+frame), which are too long for CI, into doc/frames.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
 runs one bench at one corner. `make model` compiles the Verilog-A model,
 `make model-records` runs the model's records in model/records, `make flow`
 takes hw_logic through the OpenROAD flow, `make datasheet-curves` reruns the
