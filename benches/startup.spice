@@ -7,8 +7,10 @@ startup: enable to settled threshold and first valid slicer edge
 * short runs can ring above that, and vtank_mv prints what arrived in the longest one
 .param emf = {amp_mv*1e-3/20*1.19}
 .param tcar = 10
+* ramp=1 ties EN to VDD and ramps VDD from 0 in 100 us; every time is then counted from the ramp's end
+.param ramp = 0
 
-* EN rises at 0 from power-down, no carrier until tcar
+* EN rises at 0 from power-down, or rides on the supply ramp; no carrier until tcar
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4
@@ -16,9 +18,11 @@ startup: enable to settled threshold and first valid slicer edge
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-vdd vdd 0 {vdd}
-ven ens 0 pwl(0 0 0.1u {vdd})
+vdd vdd 0 pwl(0 {vdd*(1 - ramp)} 100u {vdd})
+ben ens 0 v = {ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1)
 ren ens en 2k
+* carries ramp into the control block
+vramp ramp_on 0 {ramp}
 cen en 0 20f
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
@@ -31,7 +35,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
+save v(ramp_on) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
 
 * run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
@@ -45,15 +49,23 @@ let error = abs(v(xrx.vb) - vb_final)
 let error = error + (abs(v(xrx.env) - env_final) - error) * (abs(v(xrx.env) - env_final) gt error)
 let error = error + (abs(v(xrx.xslicer.thr) - thr_final) - error) * (abs(v(xrx.xslicer.thr) - thr_final) gt error)
 let error = error + (abs(peak - peak_final) - error) * (abs(peak - peak_final) gt error)
-let t_pret = -1
+let t_zero = 100u*v(ramp_on)[0]
+let t_rdy = -1
 let t_err = 0
-meas tran t_pret when v(xrx.pret)=0.9 fall=1
+meas tran t_rdy when v(rdy)=0.9 rise=last
 meas tran t_err when error=2m fall=last
-let t_settle = t_pret
-if t_err gt t_pret
+let t_settle = t_rdy
+if t_err gt t_rdy
   let t_settle = t_err
 end
-let t_settle_us = t_settle*1e6
+let t_settle_us = (t_settle - t_zero)*1e6
+* count RDY's rises above half the supply, which must be one, once THR is captured
+let rdy_high = (v(rdy) gt v(vdd)/2) * (v(vdd) gt 0.3)
+let points = length(time)
+let rdy_later = rdy_high[1,points - 1]
+let rdy_earlier = rdy_high[0,points - 2]
+let rdy_rises = mean(rdy_later gt rdy_earlier) * (points - 1)
+echo "rdy_rises = $&rdy_rises"
 echo "t_settle_us = $&t_settle_us"
 
 * run 2: the stream starts at t_settle and runs past its third rise, whatever t_settle is
@@ -68,6 +80,7 @@ tran 0.5u $stop_time 0 0.5u
 let t_car = $carrier_start
 let t_settle_us = $settle_us
 let first = -1
+let ready_ok = 0
 let late = -1
 let rise2 = -1
 let rise3 = -1
@@ -85,8 +98,12 @@ if first gt 0
     if abs(lag3) lt 60
       let t_ready_us = t_settle_us + t_first_us
       echo "t_ready_us = $&t_ready_us"
+      if t_ready_us le 150
+        let ready_ok = 1
+      end
     end
   end
 end
+echo "ready_ok = $&ready_ok"
 .endc
 .end
