@@ -5,18 +5,21 @@ vddp vddp 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.01u {vdd})
 ib vdd nb pwl(0 0 10u 0 11u 100n)
 xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* VB rises after NB, as the reference's VB leg does
+vvb vb 0 pwl(0 0 12u 0 20u 0.775)
 * DOUT: a burst at 200 us, 0.6 ms of silence, a rise at 1.2 ms, 2 ms of silence, a rise at 3.3 ms
 * The idle timer scales with NB and the MIM corner, so the long silence leaves room at every corner.
 vd dsrc 0 pwl(0 0 200u 0 200.1u {vdd} 325u {vdd} 325.1u 0 450u 0 450.1u {vdd} 575u {vdd} 575.1u 0 1.2m 0 1.2001m {vdd} 1.325m {vdd} 1.3251m 0
 + 3.3m 0 3.3001m {vdd} 3.425m {vdd} 3.4251m 0)
 rd dsrc dout 1k
-xp vddp 0 en nb dout pre pret ptie fast rdy hw_pre
+xp vddp 0 en nb vb dout pre pret ptie fast rdy enc hw_pre
 * slicer and logic inputs as loads
 cpre pre 0 20f
 cpret pret 0 20f
 cptie ptie 0 10f
 cfast fast 0 10f
 crdy rdy 0 10f
+cenc enc 0 20f
 
 .control
 set num_threads=1

@@ -25,9 +25,9 @@ bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*(time > t_on ? 1 : 0)
 * the blocks of hw_rx, with the drawn core in place of its schematic
 xtank inp inn vcm emf hw_tank
 xref vdd 0 en nb vb vcm hw_ref
-xcore vdd 0 en inp inn nb vb pre pret t1p t1n t2p t2n env hw_core
-xslicer vdd 0 en env nb pret ptie fast dout hw_slicer
-xpre vdd 0 en nb dout pre pret ptie fast rdy hw_pre
+xcore vdd 0 enc inp inn nb vb pre pre t1p t1n t2p t2n env hw_core
+xslicer vdd 0 enc env nb pret ptie fast dout hw_slicer
+xpre vdd 0 en nb vb dout pre pret ptie fast rdy enc hw_pre
 cdout dout 0 5f
 crdy rdy 0 5f
 

@@ -59,6 +59,11 @@ if t_err gt t_rdy
   let t_settle = t_err
 end
 let t_settle_us = (t_settle - t_zero)*1e6
+* THR's start error: where the capture left it, against its settled value
+let thr_start = thr_final
+meas tran thr_start find v(xrx.xslicer.thr) at=t_rdy
+let thr_error_mv = (thr_start - thr_final)*1e3
+echo "thr_error_mv = $&thr_error_mv"
 * count RDY's rises above half the supply, which must be one, once THR is captured
 let rdy_high = (v(rdy) gt v(vdd)/2) * (v(vdd) gt 0.3)
 let points = length(time)

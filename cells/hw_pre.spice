@@ -1,11 +1,41 @@
 * hw_pre precharge, ready and fast-acquire timing
-.subckt hw_pre VDD VSS EN NB DOUT PRE PRET PTIE FAST RDY
+.subckt hw_pre VDD VSS EN NB VB DOUT PRE PRET PTIE FAST RDY ENC
 
-* precharge timer, held at VDD while EN is low
-XMPE TP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* one NB unit discharges 7 pF, so PRE ends about 47 us after the reference runs, once ENV is within 1 mV
-XMPS TP NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+* enable buffer
+XI0N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI0P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* supply slope detector, D high while VDD rises faster than the sink's current over 2 pF
+* Threshold near 5 mV/us at tt and 7 mV/us at ff_hot, under half the 16 mV/us of a 100 us ramp to 1.62 V.
+* After the ramp the diode current decays as C n UT / t, so D falls about 5 to 8 us later.
+XMRD G G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCR G VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XMRM D G VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRS D NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRZ D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ENC: EN while the supply is steady, enables the core's and the slicer's clamps and the sequence
+XEN1N ENC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN2N ENC D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN1P EN1 ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN2P ENC D EN1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN3N ENCB ENC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XEN3P ENCB ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* two more NB units on VB while D is high
+* The ramp couples about 130 nA into VB through the stage outputs and Cc, more than VB's own sinks at ss_cold.
+XMVS VB D VX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMVK1 VX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVK2 VX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* precharge timer, held at VDD while ENC is low
+XMPE TP ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The series device waits for VB, so NB's overshoot as the reference starts does not shorten PRE.
+* That keeps PRE the same after an enable and after a supply ramp, where the reference is already up.
+XMPG TP VB TX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one NB unit into 2.6 pF, about 40 us at ss_cold from VB's rise, past VB's overshoot at tt
+XMPS TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * PRE from the timer, first inverter long to limit crowbar current on the slow ramp
 XI1N TPB TP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -13,19 +43,23 @@ XI1P TPB TP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 XI2N PRE TPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* PRET timer, held at VDD until PRE ends, then one NB unit discharges 0.5 pF in about 5 us
+* capture timer, held at VDD until PRE ends, then one NB unit into 1.9 pF, about 30 us at ss_cold
+* ENV settles in its listening state meanwhile, and the slicer's buffer holds THR on it.
 * The pull-up fights the sink while PRE is high, 100 nA for that phase only.
 XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMQS TQ NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCQ TQ VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCQ TQ VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XI7N TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI7P TQB TQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI8N PRET TQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI8P PRET TQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* RDY follows PRET
+* RDY after PRET, and low while D is high
+* D follows VDD from the start of a ramp, where the timer chain is not yet defined.
 XI3N RDY PRET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI3P RDY PRET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3M RDY D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P R3 PRET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3Q RDY D R3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * idle timer, runs while DOUT is low and re-arms FAST after about 0.85 ms of silence
 XI4N DOUTB DOUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -37,8 +71,11 @@ XMID TI NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 p
 * PRE arms FAST, so the first frame after enable is acquired fast
 XMIP TI PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCI TI VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* ARMED is low while ENC is, so FAST and PTIE stay low in power-down
 XI5N ARMED TI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI5P ARMED TI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI5G ARMED ENCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI5Q AP ENCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI5P ARMED TI AP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * set when DOUT rises while armed, minimum logic devices here and below
 XS1N SETB DOUT SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,12 +97,10 @@ XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XI6N DONE TF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI6P DONE TF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset while EN is low or at the end of the window
-XI0N ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI0P ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR1N RSTB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset while ENC is low or at the end of the window
+XR1N RSTB ENCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR2N RSTB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR1P RP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XR1P RP ENCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XR2P RSTB DONE RP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XR3N RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XR3P RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -91,9 +126,11 @@ XFN3 FAST FASTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XFP3 FAST FASTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * PTIE ties the peak hold to ENV during PRET and while armed, so a weak frame after a strong one
-* is not blocked by the peak of the strong one
-XTN1 PTIEB PRET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTN2 PTIEB ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* is not blocked by the peak of the strong one; gated by ENC, so it is low in power-down
+XTN0 PTIEB ENC TN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTN1 TN PRET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTN2 TN ARMED VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP0 PTIEB ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XTP1 TP1 PRET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XTP2 PTIEB ARMED TP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XTN3 PTIE PTIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -116,4 +153,7 @@ Cw14 PRET VSS 10f
 Cw15 PTIE VSS 10f
 Cw16 PTIEB VSS 5f
 Cw10 ENB VSS 5f
+Cw17 ENC VSS 10f
+Cw18 ENCB VSS 5f
+Cw19 D VSS 5f
 .ends hw_pre

@@ -10,8 +10,40 @@ XCT THR VSS sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 * fast acquisition shunt, 13.3 Mohm in parallel brings the time constant to 1/4
 XRF ENV RF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1804
 XMF RF FAST THR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PRET ties THR to ENV, minimum size because its leakage lands on 40 Mohm
-XMP THR PRET ENV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* capture buffer, a unity-gain copy of ENV that drives THR while PRET is high
+* THR's 25 pF then never loads ENV's 1.2 Mohm, in the shorted phase or in the capture.
+* It stays on, so its common source never kicks ENV and its output keeps the switch's VDS at a few mV.
+* tail of eight NB units, 800 nA at tt, about 3.7 us into 26 pF and 31 mV/us of slew
+XMBT1 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT2 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT3 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT4 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT5 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT6 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT7 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBT8 CB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input pair, regular Vt for matching, 5.856/sqrt(640) = 0.23 mV a side; body on the common source
+* The tail keeps 0.22 V at the idle ENV of ss_cold (0.275 V) and saturates above ENV = 0.40 V.
+XMB1A B1 ENV CB CB sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB1B B1 ENV CB CB sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB2A B2 BO CB CB sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMB2B B2 BO CB CB sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascodes with their gates on VSS hold both pair drains at one voltage, which removes the
+* pair's share of the systematic offset (2.5 mV at ss_cold without them)
+XMBC1 BD VSS B1 CB sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBC2 BO VSS B2 CB sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror loads, 3.356/sqrt(256) = 0.21 mV a side, about 0.27 mV at the input
+* The output side is 2.5 % wider, which moves the offset by about -1.2 mV against the +1.4 mV at ss_cold
+* that the diode's higher drain voltage gives; THR then starts within about 1 mV at every corner.
+XMB3A BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB3B BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB4A BO BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB4B BO BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1 pF keeps the loop stable while the switch is open
+XCB BO VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* capture switch, L=1 for a tenth of the leakage; its VDS is the buffer's offset plus ENV - THR
+XMBS THR PRET BO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * power-down clamps
 * The gates swing rail to rail from EN. THR and PK sit behind 40 Mohm or a 2.6 nA sink,
@@ -143,4 +175,7 @@ Cw18 OP VSS 5f
 Cw19 MOK VSS 5f
 Cw20 POK VSS 5f
 Cw21 PRETB VSS 5f
+Cw22 CB VSS 5f
+Cw23 BD VSS 5f
+Cw24 BO VSS 5f
 .ends hw_slicer

@@ -314,7 +314,8 @@ cen en 0 20f
 xref vdd 0 en nb vb vcm hw_ref
 vdout douts 0 pwl(0 0 2000u 0 2000.1u {{vdd}} 2100u {{vdd}} 2100.1u 0)
 rdout douts dout 1k
-xpre vdd 0 en nb dout pre pret ptie fast rdy hw_pre
+xpre vdd 0 en nb vb dout pre pret ptie fast rdy enc hw_pre
+cenc enc 0 20f
 cpre pre 0 50f
 cpret pret 0 50f
 cfast fast 0 20f
