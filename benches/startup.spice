@@ -7,8 +7,9 @@ startup: enable to settled threshold and first valid slicer edge
 * short runs can ring above that, and vtank_mv prints what arrived in the longest one
 .param emf = {amp_mv*1e-3/20*1.19}
 .param tcar = 10
-* ramp=1 ties EN to VDD and ramps VDD from 0 in 100 us; every time is then counted from the ramp's end
+* ramp=1 ties EN to VDD and ramps VDD from 0 in tramp; every time is then counted from the ramp's end
 .param ramp = 0
+.param tramp = 100u
 
 * EN rises at 0 from power-down, or rides on the supply ramp; no carrier until tcar
 
@@ -18,12 +19,12 @@ startup: enable to settled threshold and first valid slicer edge
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-vdd vdd 0 pwl(0 {vdd*(1 - ramp)} 100u {vdd})
+vdd vdd 0 pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
 ben ens 0 v = {ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1)
 ren ens en 2k
-* carries ramp into the control block
-vramp ramp_on 0 {ramp}
 cen en 0 20f
+* carries the ramp's end into the control block, in volts for seconds
+vramp ramp_end 0 {ramp*tramp}
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
 bemf emf 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
@@ -35,7 +36,7 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save v(ramp_on) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
+save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout)
 
 * run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
@@ -49,7 +50,7 @@ let error = abs(v(xrx.vb) - vb_final)
 let error = error + (abs(v(xrx.env) - env_final) - error) * (abs(v(xrx.env) - env_final) gt error)
 let error = error + (abs(v(xrx.xslicer.thr) - thr_final) - error) * (abs(v(xrx.xslicer.thr) - thr_final) gt error)
 let error = error + (abs(peak - peak_final) - error) * (abs(peak - peak_final) gt error)
-let t_zero = 100u*v(ramp_on)[0]
+let t_zero = v(ramp_end)[0]
 let t_rdy = -1
 let t_err = 0
 meas tran t_rdy when v(rdy)=0.9 rise=last
