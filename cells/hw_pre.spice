@@ -76,7 +76,8 @@ XCI TI VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XI5N ARMED TI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI5G ARMED ENCB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI5Q AP ENCB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI5P ARMED TI AP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.84 wide against the series ENCB device, so ARMED falls at about the TI it did as an inverter
+XI5P ARMED TI AP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * set when DOUT rises while armed, minimum logic devices here and below
 XS1N SETB DOUT SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -91,7 +92,10 @@ XS4P SET TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * window timer, discharged while the latch is set
 * weak precharge, so TF climbs over several microseconds and does not kick NB through the sink stack
-XMFU TF FL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* three 0.42/16 in series, so the reset after DONE lasts a few microseconds and the solver follows it
+XMFU TF FL FU1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFV FU1 FL FU2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFW FU2 FL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFS TF FL TFS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFD TFS NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35

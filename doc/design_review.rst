@@ -299,7 +299,120 @@ runs of the kit's models.
      - ready_time at ss_cold has about 13 us of margin, and the PRE timer's
        NB unit moves it by about 5 % per sigma.
      - threatens ready_time on silicon
-     - open: PRE is kept at 7 pF so that ENV leaves PRE within 1 mV; the
-       startup bench with 20 mismatch samples at ss_cold is listed, and two
-       splits of the PRE and PRET timers were tried and not kept
-     - startup bench at every corner
+     - answered by the capture of row 31, which no longer depends on the
+       timers' split; the ready_mismatch row holds 19 of 20 samples
+     - startup bench at every corner, ready_mismatch
+
+The chain's runs on mismatch and on a supply ramp, and a reading of the
+power-down state against the plan, gave rows 31 to 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - Enable to ready is 145.1 us at ss_cold on nominal devices, and 9 of
+       20 mismatch samples there take 125 to 287 us. THR is captured while
+       the summing shorts hold ENV at a level that follower and sink
+       mismatch move by a few mV from its listening level, and FAST then
+       settles it with 400 to 450 us per time constant.
+     - breaks ready_time on silicon
+     - THR is captured from ENV in its listening state: the summing shorts
+       open with PRE, and a unity-gain buffer of ENV drives THR until PRET
+       ends about 30 us later (doc/failures/startup_mismatch.rst)
+     - ready_mismatch (19 of 20 samples at ss_cold), ready_time
+   * - 32
+     - FAST, PTIE and ARMED sit at VDD in power-down, because PRE clears the
+       idle timer while EN is low.
+     - harmless while the nodes are clamped and NB is off, but not the
+       planned power-down state
+     - ARMED is NOR(TI, ENCB), PTIE is ENC and (PRET or ARMED), and the
+       window latch is reset by ENCB, so all three are low in power-down
+     - supply (pd_current) and startup benches
+   * - 33
+     - Tying THR's 25 pF to ENV with the summing shorts open puts it on the
+       1.2 Mohm network, 40 us at tt and 59 us at ss_cold, which costs 20
+       to 35 us at ss_cold.
+     - breaks ready_time at ss_cold
+     - THR is never tied to ENV; the buffer drives it through a 0.42/1
+       switch, in PRE as well as in the capture, so ENV rises without THR's
+       load
+     - startup at every corner and over 20 samples at ss_cold
+   * - 34
+     - With EN tied to VDD and VDD ramped from 0 to 1.62 V in 100 us at
+       ss_cold, the PRE timer is never charged, PRE and PRET never assert,
+       RDY rises about 70 us into the ramp with THR at 0 V, and a 3 mV frame
+       at 300 us yields no bits.
+     - breaks start-up whenever EN is high before the supply settles
+     - the timers are held while EN is low or VDD rises faster than about
+       5 mV/us (ENC), the detector's and slicer's clamps hold ENV, THR and
+       PK meanwhile, two NB units load VB, and RDY is low while the slope
+       detector is on
+     - ready_ramp and ready_once at every corner
+
+The sequence that answers rows 31 to 34 was reviewed before it was built,
+by a fresh reviewer with the specification, the plan and its proposal, hand
+calculation and single-block runs of the kit's models. Rows 35 to 38 are
+those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - In a supply ramp at ss_cold the proposed circuit captured THR 1.7 to
+       2.7 mV above its final value, because the ramp had lifted VB and ENV
+       through the coupling capacitors and ENV was still falling. THR then
+       needs 375 x ln(2.7/2) = 113 us more to enter the 2 mV band.
+     - breaks ready_ramp at ss_cold, nominal and with mismatch
+     - the pump is removed instead of waited out: the clamps hold ENV at
+       VSS during the ramp and two NB units load VB while the slope detector
+       is on; the buffer's output load is 2.5 % wider, which takes its
+       systematic offset from +1.4 mV to about +0.2 mV at ss_cold
+     - ready_ramp; startup prints thr_error_mv, +0.44, +0.08 and +0.56 mV
+       on the ramp at ss_cold, tt and ff_hot (schematic, extracted core,
+       commit 82abba6)
+   * - 36
+     - A detector sink raised to 20 nA gives a threshold of 14.3 mV/us at
+       ff, 105 C, 1.62 V against a 16.2 mV/us ramp, about 1.1 sigma of the
+       mirror's and sink's mismatch, and a missed ramp falls back to the
+       start that captured THR 65 mV high.
+     - breaks ready_ramp at the fast, hot, low-supply crossing
+     - the sink stays at 10 nA (0.42/2, 7.2 mV/us at ff_hot) and the
+       diode and mirror are 8/4 pfets
+     - startup on a 100 us ramp to 1.62 V at ff, 105 C (``signoff sim
+       signoff/homingwake.toml startup --corner ff_hot --at ramp=1 --at
+       vdd=1.62``, commit 22acf53, schematic, extracted core): the detector
+       held the sequence to the ramp's end, RDY rose at 129.5 us, t_ready
+       73.2 us from VDD's final value, thr_error_mv +0.27; the 20-seed run
+       asked for there was not made
+   * - 37
+     - Ramps slower than the detector's threshold and faster than a few ms
+       are neither held nor harmless: the pump on THR scales with the slope.
+     - threatens ready_time for supply ramps of about 0.3 to 3 ms with EN
+       tied high
+     - open: the detector holds ramps faster than about 7 mV/us at ff_hot
+       and 3.5 mV/us at ss_cold; SLOW_RAMP
+     - SLOW_RAMP_RUN
+   * - 38
+     - The proposed skewed timer inverter trips at 0.43 to 0.61 V, not near
+       Vtn, so it does not equalise the phases across corners, and the
+       phases still scale with VDD minus the trip point.
+     - threatens ready_time at ss, -40 C, 1.98 V
+     - not built: the timers keep their plain inverters, and the PRE timer
+       waits for VB, which takes the reference's start-up overshoot out of
+       PRE; the phases still scale with VDD
+     - startup at ss, -40 C, 1.98 V (``--corner ss_cold --at ramp=0,1 --at
+       vdd=1.98``, commit 22acf53, schematic, extracted core): t_ready 136.2
+       us after an enable and 130.7 us after a ramp, thr_error_mv +0.29 and
+       +0.38

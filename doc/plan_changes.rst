@@ -83,10 +83,30 @@ Reference and precharge
   holds VB, VCM and the follower gates at VSS for about 8 us after its loop
   starts, because the start-up kick briefly lifted them to 1.7 V. The
   start-up injector is 0.42/8, and VB and VCM each carry 2 pF to VSS.
-- PRE ends about 60 us after enable at tt and PRET about 5 us later. PRE
-  holds the coupling nodes, and PRET holds the summing shorts, THR, PK and
-  DOUT, so ENV keeps its low impedance until THR is released. hw_core
-  therefore has a PRET port beside PRE.
+- The sequence has two phases instead of the plan's PRE then PRET with THR
+  tied to ENV. PRE holds the coupling nodes and the summing shorts (hw_core's
+  PRE and PRET pins are both wired to hw_pre's PRE). PRET then holds THR, PK
+  and DOUT for about 30 us at ss_cold while ENV settles in its listening
+  state, and RDY rises when PRET ends. THR is never tied to ENV: a
+  unity-gain buffer of ENV in hw_slicer drives THR through a switch while
+  PRET is high, so THR's 25 pF never loads the detector. The buffer stays on
+  (800 nA at tt), and its offset (sigma 0.5 mV) is counted in the mean
+  path's budget, 1.11 mV with the comparator's input pair against 1.3 mV.
+- The PRE timer starts when VB rises, not when EN does, so the reference's
+  start-up overshoot on NB does not shorten PRE, and PRE lasts the same
+  after an enable and after a supply ramp.
+- hw_pre holds the sequence while VDD rises faster than about 5 mV/us (a
+  pfet diode into 2 pF against a 10 nA sink on NB), with EN high or low
+  before. Its output ENC replaces EN at hw_core's and hw_slicer's enable
+  pins, so the detector's and the slicer's clamps hold ENV, THR and PK at
+  VSS while the supply ramps, and two more NB units load VB so the ramp
+  coupled through the stage outputs does not lift it. RDY stays low while the
+  detector is on. A ramp slower than the detector's threshold (about 0.3 ms
+  to full supply at ff_hot, 0.5 ms at ss_cold) runs the sequence on a moving
+  supply.
+- FAST, PTIE and ARMED are gated by ENC, so they are low in power-down. PRE
+  and PRET stay high there, holding the sequence in reset, and every node
+  they switch is clamped.
 - FAST opens at enable as well as at the first DOUT rise after about 1 ms of
   DOUT low, so that THR reaches its idle level quickly after PRE and every
   frame after a silence gets fast acquisition. The window lasts about 1 ms.

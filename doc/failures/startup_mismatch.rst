@@ -99,12 +99,74 @@ listening value when PRET fell, so THR kept −2.2 mV and settled at 169 us.
 Fix
 ---
 
-No fix has been found. Moving time between PRE and PRET trades one sample
-for another, because THR is always captured in the shorted state, whose
-level differs from the listening level by a mismatch of about the size of
-the 2 mV settling band. Matching the sinks' ratio to the summing weights
-would remove the followers' share of that difference but not the sinks'
-own, because in the shorted state only their total counts. A fix has to
-capture THR with hw_det in its listening state, or make the threshold's
-acquisition after PRET faster than the FAST shunt, and either changes the
-receiver's start-up sequence, which then needs its own design review.
+Moving time between PRE and PRET trades one sample for another, because THR
+is always captured in the shorted state, whose level differs from the
+listening level by a mismatch of about the size of the 2 mV settling band.
+Matching the sinks' ratio to the summing weights would remove the followers'
+share of that difference but not the sinks' own, because in the shorted
+state only their total counts.
+
+THR is now captured from ENV in its listening state, through a buffer:
+
+- PRE drives both of hw_core's precharge pins, so the summing shorts open
+  with the coupling nodes' shorts. PRET then runs about 30 us more at
+  ss_cold (a capture timer of 1.6 pF) while ENV settles in its listening
+  state, and RDY rises when PRET ends.
+- A unity-gain buffer of ENV in hw_slicer (regular-Vt pfet pair 2 x 40/8 a
+  side with cascodes, nfet mirror 2 x 8/16, tail of 8 NB units) drives THR
+  through a 0.42/1 switch while PRET is high. XMP, which tied THR to ENV, is
+  gone, so THR's 25 pF never loads the detector. That alone lets ENV reach
+  its level about 30 us sooner at ss_cold, because the followers no longer
+  charge THR.
+- The buffer's offset has a sigma of 0.5 mV from the kit's matching
+  constants. Its systematic offset, from the mirror's drain voltages, was
+  +1.4 mV at ss_cold, +0.8 mV at tt and +0.2 mV at ff_hot; the output side
+  of the mirror is 2.5 % wider, which moves it by about -1.2 mV.
+- The PRE timer now starts when VB rises, so NB's overshoot at the
+  reference's start no longer shortens PRE.
+
+Runs
+----
+
+Every figure below is from ``signoff sim signoff/homingwake.toml startup``
+with hw_core extracted and the other blocks on their schematics, on commit
+COMMIT_MC. thr_error_mv is THR at RDY's rise less its settled value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_cold
+     - tt
+     - ff_hot
+   * - enable, t_settle + t_first
+     - 81.2 + 44.7 = 125.9 us
+     - 56.8 + 39.5 = 96.3 us
+     - 41.5 + 40.4 = 81.9 us
+   * - enable, thr_error_mv
+     - +0.13
+     - -0.70
+     - -0.71
+   * - supply ramp with EN high, from VDD's final value
+     - 78.3 + 46.0 = 124.3 us
+     - 51.1 + 42.1 = 93.2 us
+     - 34.5 + 42.9 = 77.4 us
+   * - supply ramp, thr_error_mv
+     - +0.44
+     - +0.08
+     - +0.56
+
+Over the 20 samples at ss_cold, 19 are ready within 150 us (ready_ok mean
+0.95, the row's limit). t_ready spans 103.6 to 194.7 us and thr_error_mv
+-1.69 to +2.35 mV (sigma 0.93 mV). The two slowest samples are the two
+whose THR started more than 2 mV high: sample 6 (+2.35 mV, t_settle
+139.3 us, t_first 55.5 us, t_ready 194.7 us) and sample 18 (+2.12 mV,
+t_settle 104.8 us, t_ready 149.8 us). THR then has to relax into the 2 mV
+band through the FAST shunt, 375 us per time constant at ss_cold, and the
+higher THR also delays the first edge. Every other sample settled by
+87.5 us, and the slowest first edge of those was 52.6 us. The spread of
+THR's start (sigma 0.93 mV) is about twice the buffer's own offset (0.5 mV
+from the kit's matching constants), so ENV's own listening level at the
+end of the capture adds a comparable share; the waveforms of samples 6 and
+18 were not read, because a rerun of their decks outside signoff did not
+reproduce the same draw.
