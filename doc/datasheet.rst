@@ -109,12 +109,21 @@ Operation
 Start-up
 ~~~~~~~~
 
-When EN rises, the reference starts in about 10 us. hw_pre then holds PRE
-for about 50 us, which ties the gain stages' coupling nodes to VB, and PRET
-for a few microseconds more. The detector's summing resistors stay shorted
-through both, and PRET ties THR to ENV and holds PK at or below it. RDY
-rises at the end of PRET, and FAST then shunts the threshold resistor for about 1 ms so that THR follows any rest
-offset quickly. The start-up curve below shows the sequence at tt.
+When EN rises, the reference starts in about 10 us. Once VB has risen,
+hw_pre holds PRE for about 40 us at ss_cold (about 30 us at tt), which ties
+the gain stages' coupling nodes to VB and shorts the detector's summing
+resistors. PRET then runs about 30 us more at ss_cold while ENV settles in
+its listening state, and a unity-gain buffer of ENV holds THR on it
+throughout. PK is tied to its follower copy of ENV and DOUT is held low
+until PRET ends. RDY rises at the end of PRET, and FAST then shunts the
+threshold resistor for about 1 ms so that THR follows any rest offset
+quickly.
+
+If EN is high while the supply comes up, hw_pre holds the whole sequence,
+with ENV, THR and PK clamped at VSS, for as long as VDD rises faster than
+about 5 mV/us (3.5 mV/us at ss_cold, 7 mV/us at ff_hot), and starts it
+about 5 to 8 us after the supply stops rising. The start-up curve below
+shows the sequence at tt after an enable.
 
 Frame
 ~~~~~
@@ -637,16 +646,18 @@ Every row that is not met, and every check still open, stands in
 signoff/pending with its figure. The ones that bear on using the IP are
 these.
 
-- The time from EN to RDY and the first valid edge is 145 us at ss_cold on
-  nominal devices, 5 us inside the 150 us limit. With 20 mismatch samples
-  at ss_cold it ranges from 125 to 287 us, and 9 of the 20 take longer
-  than 150 us. In seven of those the first edge comes late (up to 57 us
-  after the carrier). In the one of them whose waveforms were read, the
-  slicer's offset and a lower ENV gain delayed the first trip, at about
-  2.5 us per millivolt on a slowly rising tank. In the other two the
-  threshold was captured 2.2 and 2.8 mV off ENV's listening level and then
-  settled slowly (doc/failures/startup_mismatch.rst). Allow about 300 us
-  from EN before the first frame.
+- The time from EN to RDY and the first valid edge is 126 us at ss_cold on
+  nominal devices. With 20 mismatch samples at ss_cold, 19 are within
+  150 us, which is the row's limit, and the slowest takes 193 us: in it and
+  in the next slowest (150 us) the threshold was captured more than 2 mV
+  above its settled value and then relaxed through the FAST shunt
+  (doc/failures/startup_mismatch.rst). Allow about 250 us from EN before
+  the first frame.
+- With EN tied high, the supply must reach its final value within about
+  0.25 ms. A slower ramp is not held by the slope detector at ff_hot
+  (threshold about 7 mV/us), the sequence then runs while VDD is still
+  rising, and the threshold is captured hundreds of millivolts off. With a
+  slower supply, hold EN low until VDD has settled.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).

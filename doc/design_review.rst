@@ -402,8 +402,14 @@ those findings.
      - threatens ready_time for supply ramps of about 0.3 to 3 ms with EN
        tied high
      - open: the detector holds ramps faster than about 7 mV/us at ff_hot
-       and 3.5 mV/us at ss_cold; SLOW_RAMP
-     - SLOW_RAMP_RUN
+       and 3.5 mV/us at ss_cold; slower ones run the sequence on a moving
+       supply and capture THR far off, so the datasheet asks for a supply
+       that settles within 0.25 ms when EN is tied high, and the case is
+       listed in signoff/pending
+     - startup with ``--at ramp=1 --at tramp=0.3m,1m`` at ff_hot and
+       ss_cold (commit 857b69b): held and ready in 118.9 us at ss_cold with
+       0.3 ms; not held at ff_hot with 0.3 ms (thr_error_mv -217) and 1 ms
+       (-278), nor at ss_cold with 1 ms (-133), with no valid first edge
    * - 38
      - The proposed skewed timer inverter trips at 0.43 to 0.61 V, not near
        Vtn, so it does not equalise the phases across corners, and the

@@ -129,8 +129,11 @@ Runs
 ----
 
 Every figure below is from ``signoff sim signoff/homingwake.toml startup``
-with hw_core extracted and the other blocks on their schematics, on commit
-COMMIT_MC. thr_error_mv is THR at RDY's rise less its settled value.
+with hw_core extracted and the other blocks on their schematics. The ss_cold
+column and the samples are from ``--corner ss_cold --samples 20`` on commit
+857b69b, and the tt and ff_hot columns from ``--corner tt,ff_hot
+--samples 0`` on the same commit. thr_error_mv is THR at RDY's rise less
+its settled value.
 
 .. list-table::
    :header-rows: 1
@@ -140,33 +143,42 @@ COMMIT_MC. thr_error_mv is THR at RDY's rise less its settled value.
      - tt
      - ff_hot
    * - enable, t_settle + t_first
-     - 81.2 + 44.7 = 125.9 us
+     - 81.3 + 44.7 = 126.0 us
      - 56.8 + 39.5 = 96.3 us
-     - 41.5 + 40.4 = 81.9 us
+     - 41.4 + 40.4 = 81.7 us
    * - enable, thr_error_mv
-     - +0.13
+     - +0.12
      - -0.70
      - -0.71
    * - supply ramp with EN high, from VDD's final value
-     - 78.3 + 46.0 = 124.3 us
-     - 51.1 + 42.1 = 93.2 us
-     - 34.5 + 42.9 = 77.4 us
+     - 80.3 + 45.4 = 125.7 us
+     - 52.0 + 41.1 = 93.1 us
+     - 35.0 + 42.8 = 77.9 us
    * - supply ramp, thr_error_mv
-     - +0.44
-     - +0.08
-     - +0.56
+     - +0.47
+     - +0.09
+     - +0.61
 
 Over the 20 samples at ss_cold, 19 are ready within 150 us (ready_ok mean
-0.95, the row's limit). t_ready spans 103.6 to 194.7 us and thr_error_mv
--1.69 to +2.35 mV (sigma 0.93 mV). The two slowest samples are the two
-whose THR started more than 2 mV high: sample 6 (+2.35 mV, t_settle
-139.3 us, t_first 55.5 us, t_ready 194.7 us) and sample 18 (+2.12 mV,
-t_settle 104.8 us, t_ready 149.8 us). THR then has to relax into the 2 mV
-band through the FAST shunt, 375 us per time constant at ss_cold, and the
-higher THR also delays the first edge. Every other sample settled by
-87.5 us, and the slowest first edge of those was 52.6 us. The spread of
-THR's start (sigma 0.93 mV) is about twice the buffer's own offset (0.5 mV
-from the kit's matching constants), so ENV's own listening level at the
-end of the capture adds a comparable share; the waveforms of samples 6 and
-18 were not read, because a rerun of their decks outside signoff did not
-reproduce the same draw.
+0.95, the row's limit, so the row holds with no sample to spare). t_ready
+spans 103.6 to 193.4 us and thr_error_mv -1.68 to +2.34 mV (sigma
+0.93 mV). The two slowest samples are the two whose THR started more than
+2 mV high: sample 6 (+2.34 mV, t_settle 137.9 us, t_first 55.5 us, t_ready
+193.4 us) and sample 18 (+2.12 mV, t_settle 104.8 us, t_ready 149.8 us).
+THR then has to relax into the 2 mV band through the FAST shunt, 375 us per
+time constant at ss_cold, and the higher THR also delays the first edge.
+Every other sample settled by 87.6 us, and the slowest first edge of those
+was 52.8 us. The spread of THR's start (sigma 0.93 mV) is about twice the
+buffer's own offset (0.5 mV from the kit's matching constants).
+Sample 6 was rerun from its own deck and ``.spiceinit`` with a ``wrdata``
+added. When PRE fell at 55.7 us, ENV stood 1.7 mV above its final listening
+level (273.60 mV), rose to 2.4 mV above it by 65 us, and was still 1.1 mV
+above it when PRET fell at 80.2 us, falling with a time constant of about
+20 us. The buffer's own offset in that sample is +0.9 mV (BO - ENV at
+8 ms), and THR kept 275.95 mV, 2.35 mV above its final value. A longer
+capture, or a smaller lift of ENV when the shorts open, would take most of
+that; at ss_cold the nominal t_ready leaves 24 us for it.
+
+The run on commit 82abba6, before the window latch's reset was changed
+(doc/failures/window_reset.rst), gave the same 19 of 20 and the same two
+slow samples (194.7 and 149.8 us).

@@ -35,3 +35,16 @@ outlasts the latch's flip. The rerun of the same supply deck at tt gave
 the window. The window ends about 90 us later than with the inverter
 (bench_pre window_us 1204 us at tt, 1059 us at ss_cold, 1248 us at ff_hot,
 commit 3085224, schematic).
+
+The chain at tt and 3 mV then counted two latch changes that no SET, RST or
+end of the window explained (latch_flips = 2, margin 7.75 mV, commit
+3085224). In latch.dat the latch set at 2753.9 us and reset at 3949.1 us,
+each inside one time step of about 0.3 us with no SET, RST or DONE point
+written. The Schmitt trigger's pulse ended as soon as TF was recharged past
+its upper threshold, which the 0.42/8 pfet did in about 0.3 us, and the new
+NOR that gates ARMED had lowered the TI at which ARMED falls, so the SET
+after a DOUT rise was shorter too. TF is now recharged through three 0.42/16
+pfets in series, and ARMED's pfet is 0.84/4. A hand run of the same chain
+deck at tt, 3 mV, with both changes gave latch_flips = 0, margin 12.27 mV
+and 8 bits (schematic, extracted core).
+
