@@ -34,7 +34,7 @@ XMPE TP ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * The series device waits for VB, so NB's overshoot as the reference starts does not shorten PRE.
 * That keeps PRE the same after an enable and after a supply ramp, where the reference is already up.
 XMPG TP VB TX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one NB unit into 2.6 pF, about 40 us at ss_cold from VB's rise, past VB's overshoot at tt
+* one NB unit into 2.2 pF, about 38 us at ss_cold from VB's rise, past VB's overshoot at tt
 XMPS TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
@@ -44,7 +44,7 @@ XI1P TPB TP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 XI2N PRE TPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* capture timer, held at VDD until PRE ends, then one NB unit into 1.9 pF, about 30 us at ss_cold
+* capture timer, held at VDD until PRE ends, then one NB unit into 1.6 pF, about 25 us at ss_cold
 * ENV settles in its listening state meanwhile, and the slicer's buffer holds THR on it.
 * The pull-up fights the sink while PRE is high, 100 nA for that phase only.
 XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -110,9 +110,9 @@ Start-up
 ~~~~~~~~
 
 When EN rises, the reference starts in about 10 us. Once VB has risen,
-hw_pre holds PRE for about 40 us at ss_cold (about 30 us at tt), which ties
+hw_pre holds PRE for about 38 us at ss_cold (about 30 us at tt), which ties
 the gain stages' coupling nodes to VB and shorts the detector's summing
-resistors. PRET then runs about 30 us more at ss_cold while ENV settles in
+resistors. PRET then runs about 25 us more at ss_cold while ENV settles in
 its listening state, and a unity-gain buffer of ENV holds THR on it
 throughout. PK is tied to its follower copy of ENV and DOUT is held low
 until PRET ends. RDY rises at the end of PRET, and FAST then shunts the

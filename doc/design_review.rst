@@ -324,7 +324,7 @@ power-down state against the plan, gave rows 31 to 34.
      - breaks ready_time on silicon
      - THR is captured from ENV in its listening state: the summing shorts
        open with PRE, and a unity-gain buffer of ENV drives THR until PRET
-       ends about 30 us later (doc/failures/startup_mismatch.rst)
+       ends about 25 us later at ss_cold (doc/failures/startup_mismatch.rst)
      - ready_mismatch (19 of 20 samples at ss_cold), ready_time
    * - 32
      - FAST, PTIE and ARMED sit at VDD in power-down, because PRE clears the

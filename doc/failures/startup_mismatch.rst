@@ -109,7 +109,7 @@ state only their total counts.
 THR is now captured from ENV in its listening state, through a buffer:
 
 - PRE drives both of hw_core's precharge pins, so the summing shorts open
-  with the coupling nodes' shorts. PRET then runs about 30 us more at
+  with the coupling nodes' shorts. PRET then runs about 25 us more at
   ss_cold (a capture timer of 1.6 pF) while ENV settles in its listening
   state, and RDY rises when PRET ends.
 - A unity-gain buffer of ENV in hw_slicer (regular-Vt pfet pair 2 x 40/8 a
