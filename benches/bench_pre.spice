@@ -29,7 +29,8 @@ meas tran t_pre find time when v(pre)=0.9 fall=1
 meas tran t_pret find time when v(pret)=0.9 fall=1
 meas tran t_ptie find time when v(ptie)=0.9 fall=1
 meas tran t_window find time when v(xp.fl)=0.9 fall=1
-meas tran t_armed find time when v(xp.armed)=0.9 rise=1
+* ARMED first rises at enable, since ENC gates it; the re-arm after the silence is its second rise
+meas tran t_armed find time when v(xp.armed)=0.9 rise=2
 meas tran t_window2 find time when v(xp.fl)=0.9 rise=2
 meas tran t_window2_off find time when v(xp.fl)=0.9 fall=2
 meas tran t_fast_off find time when v(fast)=0.9 fall=1
