@@ -394,8 +394,11 @@ those findings.
        signoff/homingwake.toml startup --corner ff_hot --at ramp=1 --at
        vdd=1.62``, commit 22acf53, schematic, extracted core): the detector
        held the sequence to the ramp's end, RDY rose at 129.5 us, t_ready
-       73.2 us from VDD's final value, thr_error_mv +0.27; the 20-seed run
-       asked for there was not made
+       73.2 us from VDD's final value, thr_error_mv +0.27; with 20 mismatch
+       samples (``--samples 20``, commit effde86) RDY rose no earlier than
+       126.7 us in every sample, so the detector held through the ramp in
+       20 of 20, and 19 of 20 were ready within 150 us (the slowest 175.3
+       us, THR 2.98 mV high)
    * - 37
      - Ramps slower than the detector's threshold and faster than a few ms
        are neither held nor harmless: the pump on THR scales with the slope.
