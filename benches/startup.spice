@@ -8,8 +8,11 @@ startup: enable to settled threshold and first valid slicer edge
 .param emf = {amp_mv*1e-3/tank_gain}
 .csparam amp_value = {amp_mv}
 .param tcar = 10
+* ramp=1 ties EN to VDD and ramps VDD from 0 in tramp; every time is then counted from the ramp's end
+.param ramp = 0
+.param tramp = 100u
 
-* EN rises at 0 from power-down, no carrier until tcar
+* EN rises at 0 from power-down, or rides on the supply ramp; no carrier until tcar
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
 .options reltol=3e-4
@@ -20,15 +23,18 @@ startup: enable to settled threshold and first valid slicer edge
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-* en_op = 1 holds EN high for the AC run's listening point
+* en_op = 1 holds the supply and EN high for the AC run's listening point
 .param en_op = 1
-vdd vdd 0 {vdd}
-ven ens 0 pwl(0 {en_op*vdd} 0.1u {vdd})
+vdd vdd 0 pwl(0 {vdd*max(1 - ramp, en_op)} {tramp} {vdd})
+ben ens 0 v = {en_op} > 0.5 ? {vdd} : ({ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1))
 ren ens en 2k
 cen en 0 20f
+* carries the ramp's end into the control block, in volts for seconds
+vramp ramp_end 0 {ramp*tramp}
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
 bemf emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
+
 vemf emf emfs dc 0 ac 1
 
 xtank inp inn vcm emf hw_tank
@@ -48,7 +54,7 @@ alterparam tank_gain = $&tank_gain
 alterparam en_op = 0
 reset
 
-save v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout) v(inp) v(inn)
+save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout) v(inp) v(inn)
 
 * run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
@@ -62,15 +68,28 @@ let error = abs(v(xrx.vb) - vb_final)
 let error = error + (abs(v(xrx.env) - env_final) - error) * (abs(v(xrx.env) - env_final) gt error)
 let error = error + (abs(v(xrx.xslicer.thr) - thr_final) - error) * (abs(v(xrx.xslicer.thr) - thr_final) gt error)
 let error = error + (abs(peak - peak_final) - error) * (abs(peak - peak_final) gt error)
-let t_pret = -1
+let t_zero = v(ramp_end)[0]
+let t_rdy = -1
 let t_err = 0
-meas tran t_pret when v(xrx.pret)=0.9 fall=1
+meas tran t_rdy when v(rdy)=0.9 rise=last
 meas tran t_err when error=2m fall=last
-let t_settle = t_pret
-if t_err gt t_pret
+let t_settle = t_rdy
+if t_err gt t_rdy
   let t_settle = t_err
 end
-let t_settle_us = t_settle*1e6
+let t_settle_us = (t_settle - t_zero)*1e6
+* THR's start error: where the capture left it, against its settled value
+let thr_start = thr_final
+meas tran thr_start find v(xrx.xslicer.thr) at=t_rdy
+let thr_error_mv = (thr_start - thr_final)*1e3
+echo "thr_error_mv = $&thr_error_mv"
+* count RDY's rises above half the supply, which must be one, once THR is captured
+let rdy_high = (v(rdy) gt v(vdd)/2) * (v(vdd) gt 0.3)
+let points = length(time)
+let rdy_later = rdy_high[1,points - 1]
+let rdy_earlier = rdy_high[0,points - 2]
+let rdy_rises = mean(rdy_later gt rdy_earlier) * (points - 1)
+echo "rdy_rises = $&rdy_rises"
 echo "t_settle_us = $&t_settle_us"
 
 * run 2: the stream starts at t_settle and runs past its third rise, whatever t_settle is
@@ -85,6 +104,7 @@ tran 0.5u $stop_time 0 $&max_step
 let t_car = $carrier_start
 let t_settle_us = $settle_us
 let first = -1
+let ready_ok = 0
 let late = -1
 let rise2 = -1
 let rise3 = -1
@@ -113,8 +133,12 @@ if first gt 0
     if abs(lag3) lt 60
       let t_ready_us = t_settle_us + t_first_us
       echo "t_ready_us = $&t_ready_us"
+      if t_ready_us le 150
+        let ready_ok = 1
+      end
     end
   end
 end
+echo "ready_ok = $&ready_ok"
 .endc
 .end

@@ -99,12 +99,86 @@ listening value when PRET fell, so THR kept −2.2 mV and settled at 169 us.
 Fix
 ---
 
-No fix has been found. Moving time between PRE and PRET trades one sample
-for another, because THR is always captured in the shorted state, whose
-level differs from the listening level by a mismatch of about the size of
-the 2 mV settling band. Matching the sinks' ratio to the summing weights
-would remove the followers' share of that difference but not the sinks'
-own, because in the shorted state only their total counts. A fix has to
-capture THR with hw_det in its listening state, or make the threshold's
-acquisition after PRET faster than the FAST shunt, and either changes the
-receiver's start-up sequence, which then needs its own design review.
+Moving time between PRE and PRET trades one sample for another, because THR
+is always captured in the shorted state, whose level differs from the
+listening level by a mismatch of about the size of the 2 mV settling band.
+Matching the sinks' ratio to the summing weights would remove the followers'
+share of that difference but not the sinks' own, because in the shorted
+state only their total counts.
+
+THR is now captured from ENV in its listening state, through a buffer:
+
+- PRE drives both of hw_core's precharge pins, so the summing shorts open
+  with the coupling nodes' shorts. PRET then runs about 25 us more at
+  ss_cold (a capture timer of 1.6 pF) while ENV settles in its listening
+  state, and RDY rises when PRET ends.
+- A unity-gain buffer of ENV in hw_slicer (regular-Vt pfet pair 2 x 40/8 a
+  side with cascodes, nfet mirror 2 x 8/16, tail of 8 NB units) drives THR
+  through a 0.42/1 switch while PRET is high. XMP, which tied THR to ENV, is
+  gone, so THR's 25 pF never loads the detector. That alone lets ENV reach
+  its level about 30 us sooner at ss_cold, because the followers no longer
+  charge THR.
+- The buffer's offset has a sigma of 0.5 mV from the kit's matching
+  constants. Its systematic offset, from the mirror's drain voltages, was
+  +1.4 mV at ss_cold, +0.8 mV at tt and +0.2 mV at ff_hot; the output side
+  of the mirror is 2.5 % wider, which moves it by about -1.2 mV.
+- The PRE timer now starts when VB rises, so NB's overshoot at the
+  reference's start no longer shortens PRE.
+
+Runs
+----
+
+Every figure below is from ``signoff sim signoff/homingwake.toml startup``
+with hw_core extracted and the other blocks on their schematics. The ss_cold
+column and the samples are from ``--corner ss_cold --samples 20`` on commit
+857b69b, and the tt and ff_hot columns from ``--corner tt,ff_hot
+--samples 0`` on the same commit. thr_error_mv is THR at RDY's rise less
+its settled value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_cold
+     - tt
+     - ff_hot
+   * - enable, t_settle + t_first
+     - 81.3 + 44.7 = 126.0 us
+     - 56.8 + 39.5 = 96.3 us
+     - 41.4 + 40.4 = 81.7 us
+   * - enable, thr_error_mv
+     - +0.12
+     - -0.70
+     - -0.71
+   * - supply ramp with EN high, from VDD's final value
+     - 80.3 + 45.4 = 125.7 us
+     - 52.0 + 41.1 = 93.1 us
+     - 35.0 + 42.8 = 77.9 us
+   * - supply ramp, thr_error_mv
+     - +0.47
+     - +0.09
+     - +0.61
+
+Over the 20 samples at ss_cold, 19 are ready within 150 us (ready_ok mean
+0.95, the row's limit, so the row holds with no sample to spare). t_ready
+spans 103.6 to 193.4 us and thr_error_mv -1.68 to +2.34 mV (sigma
+0.93 mV). The two slowest samples are the two whose THR started more than
+2 mV high: sample 6 (+2.34 mV, t_settle 137.9 us, t_first 55.5 us, t_ready
+193.4 us) and sample 18 (+2.12 mV, t_settle 104.8 us, t_ready 149.8 us).
+THR then has to relax into the 2 mV band through the FAST shunt, 375 us per
+time constant at ss_cold, and the higher THR also delays the first edge.
+Every other sample settled by 87.6 us, and the slowest first edge of those
+was 52.8 us. The spread of THR's start (sigma 0.93 mV) is about twice the
+buffer's own offset (0.5 mV from the kit's matching constants).
+Sample 6 was rerun from its own deck and ``.spiceinit`` with a ``wrdata``
+added. When PRE fell at 55.7 us, ENV stood 1.7 mV above its final listening
+level (273.60 mV), rose to 2.4 mV above it by 65 us, and was still 1.1 mV
+above it when PRET fell at 80.2 us, falling with a time constant of about
+20 us. The buffer's own offset in that sample is +0.9 mV (BO - ENV at
+8 ms), and THR kept 275.95 mV, 2.35 mV above its final value. A longer
+capture, or a smaller lift of ENV when the shorts open, would take most of
+that; at ss_cold the nominal t_ready leaves 24 us for it.
+
+The run on commit 82abba6, before the window latch's reset was changed
+(doc/failures/window_reset.rst), gave the same 19 of 20 and the same two
+slow samples (194.7 and 149.8 us).
