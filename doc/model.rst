@@ -64,10 +64,11 @@ hold capacitance with a constant sink:
 so each tap rests at :math:`ENV_0` with no carrier. The exponential is
 continued linearly above 8 :math:`nU_T` so that a strong carrier stays
 finite. The taps are summed through :math:`R_{sum,i}` into :math:`C_{filt}`
-at ENV, and PRET shorts the summing resistors (100 µS).
+at ENV, and PRE shorts the summing resistors (100 µS).
 
 **Mean path.** THR follows ENV through ``rt`` onto ``ct``, with ``rfast`` in
-parallel while FAST is high and a 100 µS tie while PRET is high.
+parallel while FAST is high. While PRET is high a buffer of ENV drives THR
+through 100 µS, so THR's capacitor does not load ENV, as in hw_slicer.
 
 **Peak path.** EA equals ENV. PK is a follower with a small sink onto ``cpk``:
 

@@ -138,10 +138,10 @@ module hw_rx_model(VDD, VSS, EN, INP, INN, VCM, DOUT, RDY, ENV, THR, EA, PK, MOK
         I(s1, VSS) <+ ddt(chold * V(s1, VSS)) + on * (isink1 - if1) + (1.0 - en) * gshort * V(s1, VSS);
         I(s2, VSS) <+ ddt(chold * V(s2, VSS)) + on * (isink2 - if2) + (1.0 - en) * gshort * V(s2, VSS);
 
-        // sum the taps into the filter, shorted through PRET
-        I(s0, ENV) <+ V(s0, ENV) * (1.0 / rsum0 + pret * gsw);
-        I(s1, ENV) <+ V(s1, ENV) * (1.0 / rsum1 + pret * gsw);
-        I(s2, ENV) <+ V(s2, ENV) * (1.0 / rsum2 + pret * gsw);
+        // sum the taps into the filter, shorted through PRE
+        I(s0, ENV) <+ V(s0, ENV) * (1.0 / rsum0 + pre * gsw);
+        I(s1, ENV) <+ V(s1, ENV) * (1.0 / rsum1 + pre * gsw);
+        I(s2, ENV) <+ V(s2, ENV) * (1.0 / rsum2 + pre * gsw);
         I(ENV, VSS) <+ ddt(cfilt * V(ENV, VSS)) + (1.0 - en) * gshort * V(ENV, VSS);
 
         // count idle time while DOUT is low, armed by PRE
@@ -162,7 +162,9 @@ module hw_rx_model(VDD, VSS, EN, INP, INN, VCM, DOUT, RDY, ENV, THR, EA, PK, MOK
         ptie = 1.0 - (1.0 - pret) * (1.0 - armed);
 
         // follow ENV with the mean threshold
-        I(ENV, THR) <+ V(ENV, THR) * (1.0 / rt + fast / rfast + pret * gsw);
+        I(ENV, THR) <+ V(ENV, THR) * (1.0 / rt + fast / rfast);
+        // drive THR from a buffer of ENV through PRET, so THR's capacitor never loads ENV
+        I(THR, VSS) <+ pret * gsw * V(THR, ENV);
         I(THR, VSS) <+ ddt(ct * V(THR, VSS)) + (1.0 - en) * gshort * V(THR, VSS);
 
         // hold the peak of ENV's copy, tied to it by PTIE
