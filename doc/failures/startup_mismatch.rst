@@ -182,3 +182,87 @@ that; at ss_cold the nominal t_ready leaves 24 us for it.
 The run on commit 82abba6, before the window latch's reset was changed
 (doc/failures/window_reset.rst), gave the same 19 of 20 and the same two
 slow samples (194.7 and 149.8 us).
+
+At a true 3 mV
+--------------
+
+The runs above carried about 3.47 mV at the tank. Once the startup deck took
+its EMF from an AC run of the tank (a true 3.00 mV), the whole run of commit
+0c15af6 gave 18 of 20 samples at ss_cold within 150 us (ready_ok mean 0.90,
+against at least 0.95), so the row is listed in signoff/pending. The two
+misses:
+
+- Sample 6 captured THR 2.30 mV high, as before: ENV was still falling from
+  the lift of the shorts' opening when PRET fell, and the buffer adds its own
+  offset of about +0.9 mV. t_settle 134 us, t_ready 177.8 us.
+- Sample 7 settled at 92 us but took 69 us from the carrier to its first
+  DOUT edge (t_ready 161 us).
+
+Third attempt: PRE shorter, capture longer
+------------------------------------------
+
+The PRE timer's capacitor went from 33 x 33 to 28 x 28 (2.2 to 1.6 pF) and
+the capture timer's from 28 x 28 to 33 x 33, so that ENV settles longer
+under the capture. Every figure is from the startup bench with the two
+capacitors changed on commit a1b29f1, extracted core: ``--corner ss_cold
+--samples 20`` and ``--corner tt,ff_hot --samples 0``. It was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - ss_cold
+     - tt
+     - ff_hot
+   * - enable, t_settle + t_first
+     - 79.3 + 42.8 = 122.1 us
+     - 60.1 + 36.9 = 97.0 us
+     - 121.6 + 37.4 = 159.1 us
+   * - enable, thr_error_mv
+     - -0.62
+     - -1.95
+     - -2.68
+   * - supply ramp, t_ready
+     - 122.5 us
+     - 91.7 us
+     - 75.9 us
+
+At ss_cold 19 of 20 samples were ready within 150 us (t_ready 93.9 to
+155.3 us). Sample 6 now captured THR +1.07 mV high and was ready at
+118.5 us. Sample 7 missed at 155.3 us (t_settle 88.7 us, t_first 66.6 us),
+and the next slowest were samples 11 (145.2 us, THR -2.03 mV), 14
+(144.3 us) and 4 (141.2 us). On nominal devices at ff_hot, though, the
+enable case missed ready_time at 159.1 us.
+
+Both were rerun from their own decks and ``.spiceinit`` with a ``wrdata``
+added.
+
+- ff_hot: VB reached 90 % of its value at 13.7 us, PRE fell at 24.3 us and
+  PRET at 40.7 us. When PRET fell, ENV was 1.28 mV below its final value and
+  still rising slowly (1.09 mV below at 51 us, 0.60 mV at 81 us), and THR
+  stood 2.72 mV below, the buffer's offset at ff_hot adding about -1.4 mV.
+  THR then relaxes through the FAST shunt, and t_settle waited for it. The
+  shorter PRE left ENV's slow tail larger at the end of the capture.
+- ss_cold, sample 7: VB at 90 % at 21.4 us, PRE fell at 53.1 us and PRET at
+  88.8 us, with ENV and THR both within 0.7 mV of their final values. Its
+  mean path tripped at ENV - THR = 11.2 mV against 6.5 mV on nominal
+  devices, and ENV - THR rose to 10.3 mV in the first 60 us of carrier
+  against 13.5 mV: a trip about 4.7 mV high and an ENV step about 0.76 of
+  nominal, which together cost about 24 us.
+
+Where this leaves the sequence
+------------------------------
+
+All three attempts moved time between the two timers, and each traded one
+case for another: at ss_cold a longer capture serves the samples whose ENV
+is still moving, while at ff_hot ENV's slow tail needs PRE as built. The
+timers are one NB unit into a MIM capacitor, so their lengths scale
+together over the corners and no split serves both. Beside that, the time
+to the first edge spreads from 23 to 67 us over the samples (the tank's
+51 us time constant against each sample's trip and gain), while the nominal
+leaves about 25 us at ss_cold. Meeting the row needs a circuit change that
+shortens the sequence at ss_cold without shortening PRE at ff_hot, such as
+ending the capture once ENV has stopped moving rather than after a fixed
+time, or a reference that is up sooner than 21 us after enable at ss_cold.
+Neither is built yet, and a change to the sequence is reviewed against the
+specification and the plan before it is.
