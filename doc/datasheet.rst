@@ -647,11 +647,13 @@ Every row that is not met, and every check still open, stands in
 signoff/pending with its figure. The ones that bear on using the IP are
 these.
 
-- The time from EN to RDY and the first valid edge is 126 us at ss_cold on
-  nominal devices. With 20 mismatch samples at ss_cold, 19 are within
-  150 us, which is the row's limit, and the slowest takes 193 us: in it and
-  in the next slowest (150 us) the threshold was captured more than 2 mV
-  above its settled value and then relaxed through the FAST shunt
+- The time from EN to RDY and the first valid edge is about 125 us at
+  ss_cold on nominal devices, against a limit of 150 us. With 20 mismatch
+  samples at ss_cold and a true 3 mV at the tank (whole run of commit
+  0c15af6, extracted core), 18 are within 150 us, one short of the row's
+  19, and the slowest takes 178 us: in it the threshold was captured 2.3 mV
+  above its settled value and then relaxed through the FAST shunt, and in
+  the other miss (161 us) the first edge came 69 us after the carrier
   (doc/failures/startup_mismatch.rst). Allow about 250 us from EN before
   the first frame.
 - With EN tied high, the supply must reach its final value within about

@@ -1,15 +1,15 @@
-# homingwake two-frame cases
+# homingwake frame cases outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 FRAMES_CONFIG := sweeps/frames.toml
 FRAMES_OUT := build/frames
-FRAMES_BENCHES := chain_second chain_recover
+FRAMES_BENCHES := chain_second chain_recover chain_lead00 chain_lead01 chain_lead11
 FRAMES_JOBS ?= 6
 
 .PHONY: frames
 
-# Run the two-frame cases at every corner, then write doc/frames.rst
+# Run the two-frame and leading-pair cases at every corner, then write doc/frames.rst
 # A missed row does not stop the target, because the table must show it.
 frames: cosim layout model
 	@mkdir -p $(FRAMES_OUT)
