@@ -607,8 +607,12 @@ After a strong frame, PK holds the frame's peak and decays slowly. About
 idle timer re-arms FAST and ties PK and THR to ENV again, so a weak frame can
 follow. The table gives the payload bits of a 3 mV frame (4 bits) that
 starts a given idle gap after the end of a 300 mV frame (chain_recover with
-gap_ms swept, extracted core, commit c2aaf9e, doc/datasheet/recover_gap.csv). The 2.5 ms gap
-is the CI row recover_3mv, met at every corner.
+gap_ms swept, extracted core, commit c2aaf9e, doc/datasheet/recover_gap.csv).
+That sweep ran while the decks set their EMF with a fixed factor, so its weak
+frame carried about 3.47 mV at the tank, not 3 mV. The 2.5 ms gap is the row
+recover_3mv of `make frames` (doc/frames.rst), met at every corner at a true
+3 mV on commit d20a209, with margins of 8.8 mV at ss_cold, 10.7 mV at tt and
+9.4 mV at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -636,9 +640,9 @@ is the CI row recover_3mv, met at every corner.
 
 Leave at least 2 ms between a strong frame and a weak one. At 1.5 ms the
 weak frame is still recovered at ss_cold, but with little margin. Two frames
-of equal strength 2 ms apart are both recovered at 3 mV (row second_frame)
-and at 300 mV (chain_second at 300 mV, run once outside CI, margins of 23.1
-to 28.8 mV over the corners).
+of equal strength 2 ms apart are both recovered at 3 mV and at 300 mV (row
+second_frame of `make frames`, commit d20a209, extracted core; margins of
+9.1 to 10.6 mV at 3 mV and 22.8 to 29.8 mV at 300 mV over the corners).
 
 Known limits
 ------------

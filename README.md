@@ -153,9 +153,10 @@ tools/gmid_lookup.py), `make wcd` runs the worst-case-distance analysis of
 wcd/runs.txt, `make wcd-mc` compares the burst margin's geometric yield
 with Monte Carlo, `make wcd-direction` walks its worst-case direction, `make wcd-table` writes the committed table of distances,
 `make crossings` runs the block benches at the range crossings into
-doc/crossings.rst, `make frames` runs the two-frame cases (a second frame
-after 2 ms of idle at 3 and 300 mV, and a 3 mV frame 2.5 ms after a 300 mV
-frame), which are too long for CI, into doc/frames.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
+doc/crossings.rst, `make frames` runs the frame cases that are too long for CI
+(a second frame after 2 ms of idle at 3 and 300 mV, a 3 mV frame 2.5 ms
+after a 300 mV frame, and the frames led by the payload pairs 00, 01 and 11
+at 3 and 300 mV; sweeps/frames.toml) into doc/frames.rst, and `signoff sim signoff/homingwake.toml BENCH --corner tt`
 runs one bench at one corner. `make model` compiles the Verilog-A model,
 `make model-records` runs the model's records in model/records, `make flow`
 takes hw_logic through the OpenROAD flow, `make datasheet-curves` reruns the
@@ -169,10 +170,12 @@ After a frame ends, the idle timer re-arms FAST about 1 ms after the last
 DOUT fall (1.07 ms at tt in bench_pre, schematic), and from then on THR relaxes
 with tau_t/4 and PK is tied to its follower copy of ENV. A 3 mV frame that
 starts 2.5 ms after the end of a 300 mV frame is recovered with all 4 of its
-payload bits at tt, ss_cold and ff_hot (row recover_3mv, extracted core). A
-sweep of the gap (`make datasheet-curves`, doc/datasheet/recover_gap.csv)
-recovers it after 1.0 ms at tt and ff_hot and after 1.5 ms at ss_cold, where
-the margin is 4.3 mV, so the recovery time to allow is 2 ms.
+payload bits at tt, ss_cold and ff_hot (row recover_3mv of `make frames`,
+commit d20a209, extracted core, doc/frames.rst). A
+sweep of the gap (`make datasheet-curves`, doc/datasheet/recover_gap.csv,
+commit c2aaf9e, when the weak frame carried about 3.47 mV at the tank)
+recovered it after 1.0 ms at tt and ff_hot and after 1.5 ms at ss_cold, where
+the margin was 4.0 mV, so the recovery time to allow is 2 ms.
 
 ## Documents
 
