@@ -175,7 +175,7 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 
 .. datasheet table: written by tools/datasheet_table.py
 
-Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
+Run: ``signoff run signoff/homingwake.toml`` on commit 1637805.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
    * - Listening current, analog blocks
      - tt
      - 
-     - 6.651
+     - 7.462
      - 
      - uA
      - at most 12
@@ -223,24 +223,24 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
    * - Power-down current, analog blocks
      - tt
      - 
-     - 0.5905
+     - 0.6308
      - 
      - nA
      - at most 50
      - extracted core
    * - Power-down current at 105 C, fast (stretch)
      - ff_hot
-     - 117.6
+     - 118
      - 
-     - 117.6
+     - 118
      - nA
      - at most 300
      - extracted core
    * - Enable to settled threshold and first valid slicer edge
      - ff_hot, ss_cold, tt
-     - 91.17
-     - 107.9
-     - 145.1
+     - 81.59
+     - 95.55
+     - 124.7
      - us
      - at most 150
      - extracted core
@@ -263,7 +263,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
    * - Model sensitivity against transistors, bisection on the burst
      - tt
      - 
-     - 0
+     - 0.444
      - 
      - dB
      - at most 1.5
@@ -271,7 +271,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
    * - 8 bits recovered at 1.5 mV, typical (stretch)
      - tt, amp_mv=1.5
      - 
-     - 0
+     - 2
      - 
      - bits
      - at least 8
@@ -316,70 +316,6 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
      - ns
      - at least 0
      - routed gate-level netlist
-   * - 4 payload bits led by the pair 00, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=3
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits led by the pair 00, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=300
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits led by the pair 01, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=3
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits led by the pair 01, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=300
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits led by the pair 11, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=3
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits led by the pair 11, at 3 and 300 mV
-     - ff_hot, ss_cold, tt, amp_mv=300
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits of a 3 mV frame that follows another after 2 ms of idle
-     - ff_hot, ss_cold, tt, amp_mv=3
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
-   * - 4 payload bits of a 3 mV frame that starts 2.5 ms after a 300 mV frame
-     - ff_hot, ss_cold, tt, amp_mv=3
-     - 4
-     - 4
-     - 4
-     - bits
-     - at least 4
-     - extracted core
    * - 4 payload bits at 3 mV with the slicer's offset moved by plus 3 sigma
      - ff_hot, amp_mv=3
      - 4
@@ -398,19 +334,83 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=3
-     - 1.216
+     - 1.007
      - 
-     - 1.216
+     - 1.007
      - mV
      - at most 3
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=300
-     - 2.758
+     - 2.824
      - 
-     - 2.758
+     - 2.824
      - mV
      - at most 3
+     - extracted core
+   * - tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=3
+     - 2.222
+     - 2.228
+     - 2.276
+     - %
+     - at most 3
+     - extracted core
+   * - tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV
+     - ff_hot, ss_cold, tt, amp_mv=300
+     - 0.6119
+     - 0.7209
+     - 0.8496
+     - %
+     - at most 3
+     - extracted core
+   * - tank amplitude of the burst's longest carrier run against amp_mv, in every burst sample
+     - ss_cold
+     - 2.545
+     - 
+     - 2.654
+     - %
+     - at most 3
+     - extracted core
+   * - tank amplitude of the wake cases' sync carrier against amp_mv, on the model
+     - tt
+     - 
+     - 2.016
+     - 
+     - %
+     - at most 3
+     - model with the RTL in d_cosim
+   * - tank amplitude of the startup stream's third carrier run against amp_mv
+     - ff_hot, ss_cold, tt
+     - 1.786
+     - 1.786
+     - 2.091
+     - %
+     - at most 3
+     - extracted core
+   * - Supply ramp from 0 in 100 us with EN tied high to ready, counted from the supply's final value
+     - ff_hot, ss_cold, tt, ramp=1
+     - 77.83
+     - 92.97
+     - 124.8
+     - us
+     - at most 150
+     - extracted core
+   * - RDY rises once, after the threshold is captured, on a supply ramp with EN tied high
+     - ff_hot, ss_cold, tt, ramp=1
+     - 1
+     - 1
+     - 1
+     - rises
+     - at most 1
+     - extracted core
+   * - Enable to ready within 150 us, 19 of 20 samples
+     - ss_cold
+     - 0.9
+     - 
+     - 0.9
+     - share
+     - at least 0.95
      - extracted core
    * - changes of the window latch that no SET, RST or end of the window explains, in the main frame
      - ff_hot, ss_cold, tt, amp_mv=3
@@ -439,7 +439,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a886ae4.
    * - Burst sensitivity on the model, its prediction of the 3 mV headline
      - tt
      - 
-     - 1.655
+     - 1.556
      - 
      - mV
      - at most 3
@@ -651,11 +651,11 @@ Every row that is not met, and every check still open, stands in
 signoff/pending with its figure. The ones that bear on using the IP are
 these.
 
-- The time from EN to RDY and the first valid edge is about 125 us at
-  ss_cold on nominal devices, against a limit of 150 us. With 20 mismatch
-  samples at ss_cold and a true 3 mV at the tank (whole run of commit
-  0c15af6, extracted core), 18 are within 150 us, one short of the row's
-  19, and the slowest takes 178 us: in it the threshold was captured 2.3 mV
+- The time from EN to RDY and the first valid edge is 124.7 us at
+  ss_cold on nominal devices, against a limit of 150 us (whole run of commit
+  1637805, extracted core). With 20 mismatch samples at ss_cold and a true
+  3 mV at the tank, in the same run, 18 are within 150 us, one short of the row's
+  19, and the slowest takes 176 us: in it the threshold was captured 2.3 mV
   above its settled value and then relaxed through the FAST shunt, and in
   the other miss (161 us) the first edge came 69 us after the carrier
   (doc/failures/startup_mismatch.rst). Allow about 250 us from EN before

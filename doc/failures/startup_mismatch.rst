@@ -198,6 +198,11 @@ misses:
 - Sample 7 settled at 92 us but took 69 us from the carrier to its first
   DOUT edge (t_ready 161 us).
 
+The CI run of commit 1637805, whose startup deck lets its carrier-free run
+step up to 5 us, gave the same two misses (sample 6: THR +2.32 mV, t_ready
+176.3 us; sample 7: t_first 69.0 us, t_ready 161.0 us), and its next slowest
+sample was ready at 149.3 us.
+
 Third attempt: PRE shorter, capture longer
 ------------------------------------------
 
