@@ -3,11 +3,12 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run below
-.param tank_gain = 20
-.param emf = {amp_mv*1e-3/tank_gain}
+* VGAIN holds the tank's gain, which the AC run below replaces with |V(INP-INN)/EMF|, and VTCAR the
+* carrier's start. They and VENOP, VDDOP are sources rather than parameters, so that an alter sets them
+* and the deck needs no reset, which would drop the mismatch alters of the distance analysis.
+vgain gain 0 dc 20
+vtcar tcar 0 dc 10
 .csparam amp_value = {amp_mv}
-.param tcar = 10
 * ramp=1 ties EN to VDD and ramps VDD from 0 in tramp; every time is then counted from the ramp's end
 .param ramp = 0
 .param tramp = 100u
@@ -23,17 +24,18 @@ startup: enable to settled threshold and first valid slicer edge
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-* en_op = 1 holds the supply and EN high for the AC run's listening point
-.param en_op = 1
-vdd vdd 0 pwl(0 {vdd*max(1 - ramp, en_op)} {tramp} {vdd})
-ben ens 0 v = {en_op} > 0.5 ? {vdd} : ({ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1))
+* VENOP = 1 holds EN high, and VDDOP the supply, for the AC run's listening point; both are then set to 0
+venop enop 0 dc 1
+vdd vdd vddx pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
+vddop vddx 0 dc {vdd*ramp}
+ben ens 0 v = v(enop) > 0.5 ? {vdd} : ({ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1))
 ren ens en 2k
 cen en 0 20f
 * carries the ramp's end into the control block, in volts for seconds
 vramp ramp_end 0 {ramp*tramp}
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
-bemf emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
+bemf emfs 0 v = {amp_mv*1e-3}/v(gain)*sin(2*3.14159265*125e3*time)*((time > v(tcar)) && (sin(2*3.14159265*2e3*(time - v(tcar))) > 0) ? 1 : 0)
 
 vemf emf emfs dc 0 ac 1
 
@@ -45,14 +47,14 @@ crdy rdy 0 5f
 .control
 set num_threads=1
 
-* take the tank's gain at 125 kHz with the receiver listening, then rerun from power-down
+* take the tank's gain at 125 kHz with the receiver listening, then run from power-down
 op
 ac lin 1 125k 125k
 let tank_gain = abs(v(inp) - v(inn))
 echo "tank_gain = $&tank_gain"
-alterparam tank_gain = $&tank_gain
-alterparam en_op = 0
-reset
+alter vgain dc = $&tank_gain
+alter venop dc = 0
+alter vddop dc = 0
 
 save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout) v(inp) v(inn)
 
@@ -101,8 +103,7 @@ let t_stop = t_settle + 1.3m
 set carrier_start = $&t_settle
 set settle_us = $&t_settle_us
 set stop_time = $&t_stop
-alterparam tcar = $carrier_start
-reset
+alter vtcar dc = $carrier_start
 tran 0.5u $stop_time 0 $&max_step
 let t_car = $carrier_start
 let t_settle_us = $settle_us
