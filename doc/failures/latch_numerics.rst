@@ -152,3 +152,17 @@ default tolerance to hold it, which needs a new check of
 the window's end (100 fF on FL and FLB ended it early, above). The logic's
 outputs can be recorded as events, without analog ramps, which leaves the
 clock's edges.
+
+The startup deck
+----------------
+
+Once the startup deck's first run, which carries no carrier, was allowed
+steps of up to 5 us to save CPU time, the distance analysis of t_ready at
+ss_cold (schematic, commit f496a6f) stopped in its 54th run (hw_ref's xmkc
+moved by +1 sigma) on "timestep too small" at 78.09 us, near PRET's fall, on
+the tank's source branch. Rerun alone from the same deck, the run stopped
+at the same instant; with the cap at 0.5, 2, 3 or 4 us, or at 5 us with
+chgtol=1e-16, it passed, with t_settle 80.12, 80.04, 79.69, 78.98 and 80.00
+us. The deck now runs at chgtol=1e-16, as the burst deck does, which kept
+t_settle within 0.11 us of the 0.5 us cap at about the CPU time of the
+5 us cap; the analysis was then rerun from its start.
