@@ -124,6 +124,38 @@ fault of the deck and not of the circuit (doc/failures/latch_numerics.rst).
 The table holds only runs made after the deck ran at trtol=1, and the rows of
 commit c265767 also after the charge tolerance was tightened.
 
+Start-up time
+-------------
+
+The distance of t_ready_us, enable to RDY plus the carrier's first valid
+edge, against its bound of 150 us, was analysed at ss_cold, the corner with
+the slowest timers (``python3 -m wcd run --bench benches/startup.spice
+--figure t_ready_us --max 150 --corners ss_cold``, schematic of every block,
+commit ef31caa, 357 mismatch parameters and 358 runs, carrier at a true
+3 mV). On the schematic t_ready is 121.0 us (t_settle 80.0 us, t_first
+41.0 us), ‖g‖ = 12.4 us and β = 2.35, so Φ(β) = 0.991. The printed digits
+allow an error of 0.19 us in ‖g‖.
+
+The largest terms are the bias that every block copies: hw_ref's NB diode
+xm6 (-6.3 us per sigma, 26 % of ‖g‖²), the PG diode xm4 of the beta
+multiplier (+5.6 us, 21 %) and the NB leg's source xm5 (-3.0 us, 6 %).
+NB sets both timers of hw_pre, the detector's sinks and the slicer's
+currents, so a unit current that is one sigma high shortens PRE and the
+capture and moves the first edge. Next come the mean path's second-stage
+mirror in hw_slicer (xm9 and xm10, 25 % together), which sets the rising
+trip and so the first edge. The capture buffer's devices and the timers' own
+sinks carry about 1 % each.
+
+The 20 Monte Carlo samples at ss_cold (extracted core, whole run of commit
+1637805) gave 18 of 20 within 150 us, against about 0.99 of each sample that
+Φ(β) predicts. The linear model cannot see the sample that failed by its
+captured threshold: t_settle waits for THR to come within 2 mV of its
+settled value, so it jumps by tens of microseconds once the capture error
+passes 2 mV, a kink that no gradient at the nominal point holds
+(doc/failures/startup_mismatch.rst). The terms above name where a resize
+would act first, the NB leg of hw_ref and the slicer's mirror; no resize has
+been made for this figure yet.
+
 The table below is written by ``make wcd-table`` from the committed result
 files in wcd/results, and each row gives the command that made it.
 

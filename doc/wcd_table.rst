@@ -1,6 +1,7 @@
-Every row below was made with a fixed EMF factor and the slicer's earlier offset source of one
-L=16 device. The burst rows carried about 3.0 mV at the tank (2.45 mV in the Monte Carlo row),
-the first two burst rows and the chain row less (see the list of runs above).
+Every row below but the start-up row was made with a fixed EMF factor and the slicer's earlier
+offset source of one L=16 device. The burst rows carried about 3.0 mV at the tank (2.45 mV in the
+Monte Carlo row), the first two burst rows and the chain row less (see the list of runs above).
+The start-up row (t_ready_us) carried a true 3 mV with the circuit as it is now.
 
 .. list-table:: Worst-case distances
    :header-rows: 1
@@ -86,3 +87,12 @@ the first two burst rows and the chain row less (see the list of runs above).
      - 0.5291
      - xrx.xcore.xgain.xrl1n body (+6.22, 1 %), xrx.xcore.xdet.xf1p vth (+6.21, 1 %), xrx.xref.xm6 vth (+6.21, 1 %)
      - ``python3 -m wcd run --bench benches/chain.spice --figure margin_mv --min 0 --corners tt --out wcd/results/after/chain.margin_mv.tt.json``
+   * - t_ready_us
+     - ss_cold (worst)
+     - 121
+     - ≤ 150
+     - 12.36
+     - 2.35
+     - 0.9905
+     - xrx.xref.xm6 vth (-6.26, 26 %), xrx.xref.xm4 vth (+5.6, 21 %), xrx.xslicer.xm9 vth (-4.54, 14 %)
+     - ``python3 -m wcd run --bench benches/startup.spice --figure t_ready_us --max 150 --corners ss_cold --out wcd/results/ready/startup.t_ready_us.ss_cold.json``
