@@ -143,8 +143,8 @@ NB sets both timers of hw_pre, the detector's sinks and the slicer's
 currents, so a unit current that is one sigma high shortens PRE and the
 capture and moves the first edge. Next come the mean path's second-stage
 mirror in hw_slicer (xm9 and xm10, 25 % together), which sets the rising
-trip and so the first edge. The capture buffer's devices and the timers' own
-sinks carry about 1 % each.
+trip and so the first edge. The capture buffer's devices carry about 1 %
+together, the PRE timer's sink 1.3 % and the capture timer's 0.15 %.
 
 The 20 Monte Carlo samples at ss_cold (extracted core, whole run of commit
 1637805) gave 18 of 20 within 150 us, against about 0.99 of each sample that
