@@ -163,6 +163,11 @@ moved by +1 sigma) on "timestep too small" at 78.09 us, near PRET's fall, on
 the tank's source branch. Rerun alone from the same deck, the run stopped
 at the same instant; with the cap at 0.5, 2, 3 or 4 us, or at 5 us with
 chgtol=1e-16, it passed, with t_settle 80.12, 80.04, 79.69, 78.98 and 80.00
-us. The deck now runs at chgtol=1e-16, as the burst deck does, which kept
-t_settle within 0.11 us of the 0.5 us cap at about the CPU time of the
-5 us cap; the analysis was then rerun from its start.
+us. The analysis was rerun from its start with the deck at chgtol=1e-16,
+as the burst deck runs, and passed all 358 runs (commit ef31caa). On the
+extracted core, though, the startup deck at chgtol=1e-16 took 150 s at
+ss_cold against 41 s at the default, and the 26 startup runs of a whole
+run would have taken CI past its CPU budget, so the deck went back to the
+default tolerance. CI's runs are fixed-seed and passed at the default;
+a new distance analysis of the deck needs chgtol=1e-16 put back for its
+run, and wcd/runs.txt therefore holds no startup line.

@@ -271,3 +271,13 @@ ending the capture once ENV has stopped moving rather than after a fixed
 time, or a reference that is up sooner than 21 us after enable at ss_cold.
 Neither is built yet, and a change to the sequence is reviewed against the
 specification and the plan before it is.
+
+The worst-case distance of t_ready at ss_cold (doc/wcd.rst, schematic,
+commit ef31caa) is 2.35, and it names a third way: 53 % of ‖g‖² lies on
+hw_ref's NB leg and the beta multiplier's PG diode (xm6, xm4, xm5), whose
+unit current sets both timers, the detector's sinks and the slicer's
+currents, and 25 % on the slicer's second-stage mirror (xm9, xm10), which
+sets the first edge. The capture buffer carries about 1 %. A larger NB leg
+(more units of the same 4/8 source and 4/2 diode in parallel) would halve
+the leg's own terms for about 0.3 uA more listening current; it is not
+built or run yet.

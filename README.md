@@ -114,7 +114,9 @@ not a sign-off. The frame cases outside CI (two frames, and the leading
 pairs 00, 01 and 11 at 3 and 300 mV) were met at every corner on commit
 d20a209 (`make frames`, doc/frames.rst). The worst-case distance of the
 burst margin was 3.28 at ss_cold and 4.75 at ff_hot (schematic, commit
-c265767, doc/wcd.rst), with the earlier offset source and amplitude.
+c265767, doc/wcd.rst), with the earlier offset source and amplitude, and that
+of t_ready at ss_cold is 2.35 (schematic, commit ef31caa, true 3 mV), led by
+the NB leg of hw_ref and the slicer's mirror.
 doc/datasheet.rst has the figures over the corners.
 
 `.ci/run` on a clean clone of commit 1637805, with an empty HOME, took
