@@ -3,10 +3,9 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* VGAIN holds the tank's gain; the AC run below replaces it with |V(INP-INN)/EMF| before the transient.
-* It and VENOP are sources rather than parameters, so that an alter sets them and the deck needs no
-* reset, which would drop the mismatch alters of the distance analysis.
-vgain gain 0 dc 20
+* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run below
+.param tank_gain = 20
+.param emf = {amp_mv*1e-3/tank_gain}
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent.
 * trtol=1 and chgtol=1e-16, because the window latch of hw_pre holds only about 1e-14 C, which the
@@ -20,17 +19,17 @@ vgain gain 0 dc 20
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-* VENOP holds EN high for the AC run's listening point and is then set to 0
+* en_op = 1 holds EN high for the AC run's listening point
+.param en_op = 1
 vdd vdd 0 {vdd}
-ven ens enx pwl(0 0 10u 0 10.1u {vdd})
-venop enx 0 dc {vdd}
+ven ens 0 pwl(0 {en_op*vdd} 10u {en_op*vdd} 10.1u {vdd})
 ren ens en 2k
 cen en 0 20f
 
 * bits 0101 from 600 us, no preamble or sync, so a false toggle in the idle interval shows
 * envelope line typed out by benches/frame.py 0x5 --bits 4 --burst --start 600e-6
 vmod mod 0 pwl(0 0 599.5u 0 600.5u 1 724.5u 1 725.5u 0 974.5u 0 975.5u 1 1224.5u 1 1225.5u 0 1474.5u 0 1475.5u 1 1599.5u 1 1600.5u 0)
-bemf emfs 0 v = {amp_mv*1e-3}/v(gain)*sin(2*3.14159265*125e3*time)*v(mod)
+bemf emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*v(mod)
 vemf emf emfs dc 0 ac 1
 
 xtank inp inn vcm emf hw_tank
@@ -42,13 +41,14 @@ crdy rdy 0 5f
 .control
 set num_threads=1
 
-* take the tank's gain at 125 kHz with the receiver listening, then run from power-down
+* take the tank's gain at 125 kHz with the receiver listening, then rerun from power-down
 op
 ac lin 1 125k 125k
 let tank_gain = abs(v(inp) - v(inn))
 echo "tank_gain = $&tank_gain"
-alter vgain dc = $&tank_gain
-alter venop dc = 0
+alterparam tank_gain = $&tank_gain
+alterparam en_op = 0
+reset
 
 save v(xrx.xpre.fl) v(xrx.xpre.set) v(xrx.xpre.rst) v(xrx.xpre.done) v(xrx.env) v(xrx.xslicer.thr) v(dout) v(inp) v(inn) v(xrx.xslicer.ea) v(xrx.xslicer.pk) v(xrx.xslicer.mok) v(xrx.xslicer.pok)
 tran 0.5u 1.9m 0 $&max_step

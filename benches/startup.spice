@@ -3,12 +3,11 @@ startup: enable to settled threshold and first valid slicer edge
 .include $ROOT/cells/hw_core.spice
 .include $ROOT/cells/hw_rx.spice
 .param amp_mv=3
-* VGAIN holds the tank's gain, which the AC run below replaces with |V(INP-INN)/EMF|, and VTCAR the
-* carrier's start. They and VENOP, VDDOP are sources rather than parameters, so that an alter sets them
-* and the deck needs no reset, which would drop the mismatch alters of the distance analysis.
-vgain gain 0 dc 20
-vtcar tcar 0 dc 10
+* tank_gain is replaced before the transient by |V(INP-INN)/EMF| from the AC run below
+.param tank_gain = 20
+.param emf = {amp_mv*1e-3/tank_gain}
 .csparam amp_value = {amp_mv}
+.param tcar = 10
 * ramp=1 ties EN to VDD and ramps VDD from 0 in tramp; every time is then counted from the ramp's end
 .param ramp = 0
 .param tramp = 100u
@@ -16,8 +15,6 @@ vtcar tcar 0 dc 10
 * EN rises at 0 from power-down, or rides on the supply ramp; no carrier until tcar
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
-* The charge tolerance stays at its default: at 1e-16 a run on the extracted core costs about 3.7
-* times as much, although one mismatch run of the distance analysis needed it (doc/failures/latch_numerics.rst).
 .options reltol=3e-4
 * the trapezoidal rule detunes the tank as the step grows, so the carrier run's step is capped where
 * the tank stays within 3 % of the AC amplitude
@@ -26,18 +23,17 @@ vtcar tcar 0 dc 10
 * res_xhigh_po's body source also admits a false solution of the summing network there
 .nodeset v(xrx.env)=0
 
-* VENOP = 1 holds EN high, and VDDOP the supply, for the AC run's listening point; both are then set to 0
-venop enop 0 dc 1
-vdd vdd vddx pwl(0 {vdd*(1 - ramp)} {tramp} {vdd})
-vddop vddx 0 dc {vdd*ramp}
-ben ens 0 v = v(enop) > 0.5 ? {vdd} : ({ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1))
+* en_op = 1 holds the supply and EN high for the AC run's listening point
+.param en_op = 1
+vdd vdd 0 pwl(0 {vdd*max(1 - ramp, en_op)} {tramp} {vdd})
+ben ens 0 v = {en_op} > 0.5 ? {vdd} : ({ramp} > 0.5 ? v(vdd) : {vdd}*min(time/0.1u, 1))
 ren ens en 2k
 cen en 0 20f
 * carries the ramp's end into the control block, in volts for seconds
 vramp ramp_end 0 {ramp*tramp}
 
 * a stream of 250 us carrier runs (Manchester 1010...) from tcar
-bemf emfs 0 v = {amp_mv*1e-3}/v(gain)*sin(2*3.14159265*125e3*time)*((time > v(tcar)) && (sin(2*3.14159265*2e3*(time - v(tcar))) > 0) ? 1 : 0)
+bemf emfs 0 v = {emf}*sin(2*3.14159265*125e3*time)*((time > tcar) && (sin(2*3.14159265*2e3*(time - tcar)) > 0) ? 1 : 0)
 
 vemf emf emfs dc 0 ac 1
 
@@ -49,14 +45,14 @@ crdy rdy 0 5f
 .control
 set num_threads=1
 
-* take the tank's gain at 125 kHz with the receiver listening, then run from power-down
+* take the tank's gain at 125 kHz with the receiver listening, then rerun from power-down
 op
 ac lin 1 125k 125k
 let tank_gain = abs(v(inp) - v(inn))
 echo "tank_gain = $&tank_gain"
-alter vgain dc = $&tank_gain
-alter venop dc = 0
-alter vddop dc = 0
+alterparam tank_gain = $&tank_gain
+alterparam en_op = 0
+reset
 
 save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xslicer.pk) v(xrx.xslicer.ea) v(xrx.pret) v(dout) v(inp) v(inn)
 
@@ -64,7 +60,7 @@ save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xsl
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
 * With no carrier the step control alone follows the timers' edges, so the step may grow to 5 us in the
 * slow settling: at ss_cold this run then costs 41 s against 105 s at a 0.5 us cap, and t_settle and
-* thr_error_mv moved by 0.01 us and 0.001 mV on nominal devices.
+* thr_error_mv moved by 0.01 us and 0.001 mV.
 tran 0.5u 8m 0 5u
 let peak = v(xrx.xslicer.pk) - v(xrx.xslicer.ea)
 let vb_final = v(xrx.vb)[length(time) - 1]
@@ -105,7 +101,8 @@ let t_stop = t_settle + 1.3m
 set carrier_start = $&t_settle
 set settle_us = $&t_settle_us
 set stop_time = $&t_stop
-alter vtcar dc = $carrier_start
+alterparam tcar = $carrier_start
+reset
 tran 0.5u $stop_time 0 $&max_step
 let t_car = $carrier_start
 let t_settle_us = $settle_us

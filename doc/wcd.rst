@@ -132,10 +132,12 @@ edge, against its bound of 150 us, was analysed at ss_cold, the corner with
 the slowest timers (``python3 -m wcd run --bench benches/startup.spice
 --figure t_ready_us --max 150 --corners ss_cold``, schematic of every block,
 commit ef31caa, 357 mismatch parameters and 358 runs, carrier at a true
-3 mV). The deck of that commit ran at chgtol=1e-16, because at the default
-charge tolerance one run stopped on a collapsed time step; the deck has since
-gone back to the default to keep CI within its CPU time
-(doc/failures/latch_numerics.rst), so a rerun needs that setting back. On the schematic t_ready is 121.0 us (t_settle 80.0 us, t_first
+3 mV). The deck of that commit set the tank's gain and its operating-point
+hold through sources that alter changes, so that it needed no reset, and ran
+at chgtol=1e-16, because at the default charge tolerance one run stopped on
+a collapsed time step. The deck in CI has gone back to its reset and the
+default tolerance to keep CI within its CPU time
+(doc/failures/latch_numerics.rst), so a rerun takes the deck of that commit. On the schematic t_ready is 121.0 us (t_settle 80.0 us, t_first
 41.0 us), ‖g‖ = 12.4 us and β = 2.35, so Φ(β) = 0.991. The printed digits
 allow an error of 0.19 us in ‖g‖.
 

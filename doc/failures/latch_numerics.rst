@@ -168,6 +168,8 @@ as the burst deck runs, and passed all 358 runs (commit ef31caa). On the
 extracted core, though, the startup deck at chgtol=1e-16 took 150 s at
 ss_cold against 41 s at the default, and the 26 startup runs of a whole
 run would have taken CI past its CPU budget, so the deck went back to the
-default tolerance. CI's runs are fixed-seed and passed at the default;
-a new distance analysis of the deck needs chgtol=1e-16 put back for its
-run, and wcd/runs.txt therefore holds no startup line.
+default tolerance. CI's runs are fixed-seed and passed at the default.
+The analysis also needed the deck without its reset (see the distance
+package's notes), which the deck of commit ef31caa had and the deck in CI
+no longer has (signoff/pending, wcd-chain), so wcd/runs.txt holds no
+startup line, and a rerun takes the deck of that commit.
