@@ -175,7 +175,7 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 
 .. datasheet table: written by tools/datasheet_table.py
 
-Run: ``signoff run signoff/homingwake.toml`` on commit 1637805.
+Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
 
 .. list-table::
    :header-rows: 1

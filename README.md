@@ -54,7 +54,7 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit 1637805. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit a23deaf. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Run: `signoff run signoff/homingwake.toml` on commit 1637805. hw_core (the gain 
 | changes of the window latch that no SET, RST or end of the window explains, in every burst sample | at most 0 | 0 | flips | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.5559 | mV | tt | 1.5559 | 1.5559 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit 1637805, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit a23deaf, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Run: `signoff run signoff/core.toml` on commit 1637805, hw_core extracted betwee
 | tank amplitude of core_step's steady carrier against amp_mv | at most 3 | 2.6123 | % | ff_hot amp_mv=3 | 2.2033 | 2.6123 | met |
 <!-- end of results -->
 
-Figures of the same run (commit 1637805, extracted core, every deck's tank
+Figures of the same run (commit a23deaf, extracted core, every deck's tank
 within 3 % of amp_mv): the startup bench gives t_ready_us = 95.6 at tt,
 124.7 at ss_cold and 81.6 at ff_hot on nominal devices. The chain's slicer
 margin at a true 3 mV (vtank_mv 2.93) is 10.2 mV at tt, 8.2 mV at ss_cold
@@ -119,12 +119,14 @@ of t_ready at ss_cold is 2.35 (schematic, commit ef31caa, true 3 mV), led by
 the NB leg of hw_ref and the slicer's mirror.
 doc/datasheet.rst has the figures over the corners.
 
-`.ci/run` on a clean clone of commit 1637805, with an empty HOME, took
-27.0 minutes on 8 cores and 154 CPU-minutes (user and system time that
+`.ci/run` on a clean clone of commit a23deaf, with an empty HOME, took
+24.5 minutes on 8 cores and 139 CPU-minutes (user and system time that
 /usr/bin/time gave for the whole script). It ended with SIGNOFF PASS for
 signoff/core.toml and SIGNOFF OPEN for signoff/homingwake.toml, whose only
-open row is ready_mismatch. It has not been run on 2 cores; from its CPU
-time, nearly all of it in single-threaded ngspice runs, it would take about
+open row is ready_mismatch. The same script on commit 1637805, whose cells
+and decks are the same, took 27.0 minutes and 154 CPU-minutes, so expect
+about a tenth either way. It has not been run on 2 cores; from its CPU
+time, nearly all of it in single-threaded ngspice runs, it would take 70 to
 80 minutes there.
 
 ## Running it
