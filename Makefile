@@ -51,7 +51,7 @@ wcd-table:
 	@{ echo "Every row below but the start-up row was made with a fixed EMF factor and the slicer's earlier"; \
 	   echo "offset source of one L=16 device. The burst rows carried about 3.0 mV at the tank (2.45 mV in the"; \
 	   echo "Monte Carlo row), the first two burst rows and the chain row less (see the list of runs above)."; \
-	   echo "The start-up row (t_ready_us) carried a true 3 mV with the circuit as it is now."; echo; \
+	   echo "The start-up row (t_ready_us) carried a true 3 mV on commit ef31caa."; echo; \
 	   $(PYTHON) -m wcd table wcd/results/before/*.json wcd/results/after/*.json wcd/results/revised/*.json wcd/results/hold3p9/*.json wcd/results/mc/*.json wcd/results/ready/*.json; } > doc/wcd_table.rst
 	@echo "wcd-table: doc/wcd_table.rst written"
 

@@ -59,8 +59,9 @@ save v(ramp_end) v(vdd) v(rdy) v(xrx.vb) v(xrx.env) v(xrx.xslicer.thr) v(xrx.xsl
 * run 1: no carrier; settled values at 8 ms, more than 5 threshold time constants after PRET at every corner
 * PK is tied to EA while the idle timer is armed, so the peak path is settled once PK - EA is.
 * With no carrier the step control alone follows the timers' edges, so the step may grow to 5 us in the
-* slow settling: at ss_cold this run then costs 41 s against 105 s at a 0.5 us cap, and t_settle and
-* thr_error_mv moved by 0.01 us and 0.001 mV.
+* slow settling: at ss_cold the whole deck then costs 41 s against 105 s at a 0.5 us cap, and t_settle
+* and thr_error_mv moved by 0.01 us and 0.001 mV. One mismatch run of the distance analysis, on the
+* schematic, stopped on a collapsed step with this cap (doc/failures/latch_numerics.rst).
 tran 0.5u 8m 0 5u
 let peak = v(xrx.xslicer.pk) - v(xrx.xslicer.ea)
 let vb_final = v(xrx.vb)[length(time) - 1]

@@ -137,16 +137,17 @@ hold through sources that alter changes, so that it needed no reset, and ran
 at chgtol=1e-16, because at the default charge tolerance one run stopped on
 a collapsed time step. The deck in CI has gone back to its reset and the
 default tolerance to keep CI within its CPU time
-(doc/failures/latch_numerics.rst), so a rerun takes the deck of that commit. On the schematic t_ready is 121.0 us (t_settle 80.0 us, t_first
-41.0 us), ‖g‖ = 12.4 us and β = 2.35, so Φ(β) = 0.991. The printed digits
+(doc/failures/latch_numerics.rst), so a rerun takes the deck of that commit.
+On the schematic t_ready is 121.0 us (t_settle 80.0 us, t_first 41.0 us), ‖g‖ = 12.4 us and β = 2.35, so Φ(β) = 0.991. The printed digits
 allow an error of 0.19 us in ‖g‖.
 
 The largest terms are the bias that every block copies: hw_ref's NB diode
 xm6 (-6.3 us per sigma, 26 % of ‖g‖²), the PG diode xm4 of the beta
 multiplier (+5.6 us, 21 %) and the NB leg's source xm5 (-3.0 us, 6 %).
 NB sets both timers of hw_pre, the detector's sinks and the slicer's
-currents, so a unit current that is one sigma high shortens PRE and the
-capture and moves the first edge. Next come the mean path's second-stage
+currents, so, read from the circuit rather than run term by term, a unit
+current that is one sigma high shortens PRE and the capture and moves the
+first edge. Next come the mean path's second-stage
 mirror in hw_slicer (xm9 and xm10, 25 % together), which sets the rising
 trip and so the first edge. The capture buffer's devices carry about 1 %
 together, the PRE timer's sink 1.3 % and the capture timer's 0.15 %.

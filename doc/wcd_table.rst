@@ -1,7 +1,7 @@
 Every row below but the start-up row was made with a fixed EMF factor and the slicer's earlier
 offset source of one L=16 device. The burst rows carried about 3.0 mV at the tank (2.45 mV in the
 Monte Carlo row), the first two burst rows and the chain row less (see the list of runs above).
-The start-up row (t_ready_us) carried a true 3 mV with the circuit as it is now.
+The start-up row (t_ready_us) carried a true 3 mV on commit ef31caa.
 
 .. list-table:: Worst-case distances
    :header-rows: 1

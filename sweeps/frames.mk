@@ -18,4 +18,4 @@ frames: cosim layout model
 	    $(SIGNOFF) sim $(FRAMES_CONFIG) $$bench --corner tt,ss_cold,ff_hot -j $(FRAMES_JOBS) --out $(FRAMES_OUT)/$$bench \
 	        2>&1 | tee $(FRAMES_OUT)/$$bench.sim.log; \
 	done
-	$(PYTHON) tools/frames_table.py --runs $(FRAMES_OUT) --out doc/frames.rst
+	$(PYTHON) tools/frames_table.py --runs $(FRAMES_OUT) --benches $(FRAMES_BENCHES) --out doc/frames.rst

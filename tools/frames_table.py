@@ -12,7 +12,6 @@ import sys
 from results_table import table_rows
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCHES = ["chain_second", "chain_recover", "chain_lead00", "chain_lead01", "chain_lead11"]
 
 HEAD = """Frame cases outside CI
 ======================
@@ -44,6 +43,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--runs", default=str(ROOT / "build/frames"))
     parser.add_argument("--out", default=str(ROOT / "doc/frames.rst"))
+    parser.add_argument("--benches", nargs="+", required=True, help="the benches that `make frames` ran, in order")
     parser.add_argument("--commit", help="commit that the runs measured (default: HEAD, marked if the tree differs)")
     args = parser.parse_args()
 
@@ -57,7 +57,7 @@ def main():
             commit += " with uncommitted changes to the design or benches"
 
     lines = [HEAD]
-    for bench in BENCHES:
+    for bench in args.benches:
         print(f"frames: reading the run of {bench}", flush=True)
         rows = table_rows(pathlib.Path(args.runs) / bench / "spec" / "table.md")
         lines += [bench, "-" * len(bench), "",

@@ -165,10 +165,12 @@ at the same instant; with the cap at 0.5, 2, 3 or 4 us, or at 5 us with
 chgtol=1e-16, it passed, with t_settle 80.12, 80.04, 79.69, 78.98 and 80.00
 us. The analysis was rerun from its start with the deck at chgtol=1e-16,
 as the burst deck runs, and passed all 358 runs (commit ef31caa). On the
-extracted core, though, the startup deck at chgtol=1e-16 took 150 s at
-ss_cold against 41 s at the default, and the 26 startup runs of a whole
-run would have taken CI past its CPU budget, so the deck went back to the
-default tolerance. CI's runs are fixed-seed and passed at the default.
+extracted core, though, the startup deck at chgtol=1e-16 took 150 s of CPU
+at ss_cold (beside one other run), against 41 s for the deck at the default
+tolerance run alone, and in the CI run of that deck the startup samples
+took over two minutes each, so that run was stopped and the deck went back
+to the default tolerance. CI's runs are fixed-seed and passed at the
+default.
 The analysis also needed the deck without its reset (see the distance
 package's notes), which the deck of commit ef31caa had and the deck in CI
 no longer has (signoff/pending, wcd-chain), so wcd/runs.txt holds no
