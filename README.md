@@ -125,7 +125,11 @@ doc/datasheet.rst has the figures over the corners.
 signoff/core.toml and SIGNOFF OPEN for signoff/homingwake.toml, whose only
 open row is ready_mismatch. The same script on commit 1637805, whose cells
 and decks are the same, took 27.0 minutes and 154 CPU-minutes, so expect
-about a tenth either way. It has not been run on 2 cores; from its CPU
+about a tenth either way. A third run, on commit 0d0f5fc with the
+same cells and decks, spent 1436 s in the spec stage of
+signoff/homingwake.toml against 956 s on a23deaf, so its whole time was
+over 30 minutes; the 30-minute budget therefore holds only on a machine as
+quiet as the a23deaf run had. It has not been run on 2 cores; from its CPU
 time, nearly all of it in single-threaded ngspice runs, it would take 70 to
 80 minutes there.
 
