@@ -97,9 +97,11 @@ XM22 G1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 * PG dips to 0.4 V while the loop starts, which would lift VB and VCM to 1.7 V
 * for about 2 us. STRT is precharged while EN is low and one NB unit discharges
 * 2 pF, so the clamps let go about 8 us after the loop starts.
+* The 2 pF returns to VDD, so a supply ramp with EN already high carries STRT up
+* with it and the clamps hold through that start too.
 XMST1 STRT ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMST2 STRT NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCST STRT VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCST STRT VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * The follower gates are held too, so the followers stay off against the output clamps.
 XMKB VB STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMKC VCM STRT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
