@@ -96,7 +96,7 @@ XM22 G1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 * Hold VB and VCM at VSS until the loop has settled
 * PG dips to 0.4 V while the loop starts, which would lift VB and VCM to 1.7 V
 * for about 2 us. STRT is precharged while EN is low and one NB unit discharges
-* 2 pF, so the clamps let go about 8 us after the loop starts.
+* 2 pF, so the clamps let go 12 to 23 us after the loop starts.
 * The 2 pF returns to VDD, so a supply ramp with EN already high carries STRT up
 * with it and the clamps hold through that start too.
 XMST1 STRT ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

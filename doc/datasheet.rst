@@ -122,8 +122,13 @@ quickly.
 If EN is high while the supply comes up, hw_pre holds the whole sequence,
 with ENV, THR and PK clamped at VSS, for as long as VDD rises faster than
 about 5 mV/us (3.5 mV/us at ss_cold, 7 mV/us at ff_hot), and starts it
-about 5 to 8 us after the supply stops rising. The start-up curve below
-shows the sequence at tt after an enable.
+about 5 to 8 us after the supply stops rising. The reference's start-up
+clamp rises with the supply, so VB and VCM are held while the reference
+starts however fast the supply comes up. From the supply's final value to
+the first valid edge took 93 to 98 us at tt, 123 to 127 us at ss_cold and
+77 to 82 us at ff_hot for ramps of 10, 30, 50 and 100 us (startup bench
+with ``--at ramp=1``, commit 4cd8b78, extracted core). The start-up curve
+below shows the sequence at tt after an enable.
 
 Frame
 ~~~~~
@@ -660,11 +665,13 @@ these.
   the other miss (161 us) the first edge came 69 us after the carrier
   (doc/failures/startup_mismatch.rst). Allow about 250 us from EN before
   the first frame.
-- With EN tied high, the supply must reach its final value within about
-  0.25 ms. A slower ramp is not held by the slope detector at ff_hot
-  (threshold about 7 mV/us), the sequence then runs while VDD is still
-  rising, and the threshold is captured hundreds of millivolts off. With a
-  slower supply, hold EN low until VDD has settled.
+- With EN tied high, the supply must reach its final value within 0.1 ms.
+  A ramp to 1.98 V in 0.25 ms (7.9 mV/us) is not held by the slope detector
+  at ff_hot (threshold about 7 mV/us), the sequence then runs while VDD is
+  still rising, and the threshold is captured 195 mV off, so no valid edge
+  follows for milliseconds (commit 4cd8b78). At tt and ss_cold the 0.25 ms
+  ramp was held and ready in 87 and 120 us. With a slower supply, hold EN
+  low until VDD has settled.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).

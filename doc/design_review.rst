@@ -469,3 +469,9 @@ those findings.
        vdd=1.98``, commit 22acf53, schematic, extracted core): t_ready 136.2
        us after an enable and 130.7 us after a ramp, thr_error_mv +0.29 and
        +0.38
+   * - 41
+     - With EN tied high and a 10 us supply ramp, STRT never clamps, VB
+       reaches 1.2 V and the receiver stays deaf 1 to 2 ms after RDY.
+     - breaks ready_time on fast ramps
+     - STRT's 2 pF returns to VDD
+     - ready_ramp_10us, ready_ramp_30us

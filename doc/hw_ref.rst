@@ -74,10 +74,16 @@ loop does not start at ss_cold.
 
 The loop overshoots briefly while it starts. To keep that from reaching the
 coupling, hold and threshold nodes, VB and VCM are held at VSS until the node
-STRT (precharged while EN is low, then discharged by one NB unit into 2 pF)
-falls, about 8 us after the loop starts. The follower gates VBI and VCI are
-held with them, and VB and VCM each carry 2 pF to VSS against kicks from the
-rest of the chain.
+STRT falls. STRT is precharged while EN is low and discharged by one NB unit
+into 2 pF, so the clamps let go 12 to 23 us after the loop starts (STRT
+below 0.4 V 16 us after an enable at tt, 23 us at ss_cold and 12 us at
+ff_hot, in the startup bench). The 2 pF returns to VDD, so a supply that
+ramps with EN already high carries STRT up with it and the clamps hold
+through that start as well. The follower gates VBI and VCI are held with
+them, and VB and VCM each carry 2 pF to VSS against kicks from the rest of
+the chain. With EN tied high and supply ramps of 10 to 250 us, VB rose at
+most 27 mV above its final value at tt, ss_cold and ff_hot (startup bench
+with ``--at ramp=1``, commit 4cd8b78, waveforms read from each run).
 
 Note that the block does not restart by itself if the loop is lost while EN
 stays high, for example after a deep supply dip. Toggle EN to restart it.
