@@ -30,12 +30,16 @@ XMVK1 VX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XMVK2 VX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge timer, held at VDD while ENC is low
-XMPE TP ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* The series device waits for VB, so NB's overshoot as the reference starts does not shorten PRE.
-* That keeps PRE the same after an enable and after a supply ramp, where the reference is already up.
-XMPG TP VB TX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* one NB unit into 2.2 pF, about 38 us at ss_cold from VB's rise, past VB's overshoot at tt
-XMPS TX NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=1 on both timers' pull-ups, because at ff and 105 C an L=0.15 pfet leaks enough into the
+* 13 Mohm discharge to park the node near its inverter's trip and hold PRET high.
+XMPE TP ENC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The switch waits for VB, so PRE is the same after an enable and after a supply ramp, where
+* the reference is already up. It sits below the resistor, so it switches rather than follows VB.
+XMPG TX VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RC discharge rather than a reference current, because the nodes that PRE settles do so with
+* C n UT / I, which is steady over temperature, while a reference-current timer runs 1.6 times
+* faster at 105 C than at -40 C.
+XRP TP TX VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1771
 XCP TP VSS sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * PRE from the timer, first inverter long to limit crowbar current on the slow ramp
@@ -44,11 +48,12 @@ XI1P TPB TP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 p
 XI2N PRE TPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* capture timer, held at VDD until PRE ends, then one NB unit into 1.6 pF, about 25 us at ss_cold
+* capture timer, held at VDD until PRE ends, then an RC discharge like the precharge timer's
 * ENV settles in its listening state meanwhile, and the slicer's buffer holds THR on it.
-* The pull-up fights the sink while PRE is high, 100 nA for that phase only.
-XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMQS TQ NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pull-up fights the resistor while PRE is high, about 100 nA for that phase only.
+XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRQ TQ QX VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1609
+XMQG QX VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQ TQ VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XI7N TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI7P TQB TQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -34,12 +34,15 @@ XMB2B B2 BO CB CB sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=8
 XMBC1 BD VSS B1 CB sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMBC2 BO VSS B2 CB sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror loads, 3.356/sqrt(256) = 0.21 mV a side, about 0.27 mV at the input
-* The output side is 2.5 % wider, which moves the offset by about -1.2 mV against the +1.4 mV at ss_cold
-* that the diode's higher drain voltage gives; THR then starts within about 1 mV at every corner.
-XMB3A BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB3B BD BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4A BO BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB4B BO BD VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB3A BX BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB3B BX BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB4A BY BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB4B BY BD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low-Vt cascodes with their gates on BD hold both mirror drains at BD less one low-Vt VGS
+* (0.11 V at ss_cold, 0.15 V at ff_hot), whatever ENV is. With the drains at BD and ENV the
+* offset ran from +1.4 mV at ss_cold to +0.3 mV at 105 C, which no fixed width ratio cancels.
+XMBK3 BD BD BX VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBK4 BO BD BY VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1 pF keeps the loop stable while the switch is open
 XCB BO VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * capture switch, L=1 for a tenth of the leakage; its VDS is the buffer's offset plus ENV - THR
@@ -183,4 +186,6 @@ Cw21 PRETB VSS 5f
 Cw22 CB VSS 5f
 Cw23 BD VSS 5f
 Cw24 BO VSS 5f
+Cw25 BX VSS 2f
+Cw26 BY VSS 2f
 .ends hw_slicer
