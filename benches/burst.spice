@@ -11,7 +11,9 @@ burst: slicer on a four-bit 3 mV burst after an idle interval
 * trtol=1 and chgtol=1e-16, because the window latch of hw_pre holds only about 1e-14 C, which the
 * default charge tolerance leaves out of the step control, and a time step across a DOUT edge could
 * then land it in its other state with both inputs low (doc/failures/latch_numerics.rst)
-.options reltol=3e-4 trtol=1 chgtol=1e-16
+* noopiter skips the plain Newton start of each operating point, from which res_xhigh_po's voltage
+* coefficient overflowed in one mismatch sample; gmin stepping reaches the same point
+.options reltol=3e-4 trtol=1 chgtol=1e-16 noopiter
 * the trapezoidal rule detunes the Q = 20 tank as the step grows, so the step is capped where the tank
 * stays within 3 % of the AC amplitude
 .csparam max_step = 0.5u

@@ -15,7 +15,10 @@ startup: enable to settled threshold and first valid slicer edge
 * EN rises at 0 from power-down, or rides on the supply ramp; no carrier until tcar
 
 * tighter reltol, because the default damps the Q = 20 tank by several percent
-.options reltol=3e-4
+* noopiter skips the plain Newton start of each operating point, because from it res_xhigh_po's
+* voltage coefficient could overflow in some mismatch samples, or settle ENV at kilovolts with
+* ss devices and low passives; gmin stepping reaches the real point in both
+.options reltol=3e-4 noopiter
 * the trapezoidal rule detunes the tank as the step grows, so the carrier run's step is capped where
 * the tank stays within 3 % of the AC amplitude
 .csparam max_step = 0.2u

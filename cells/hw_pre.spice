@@ -52,7 +52,7 @@ XI2P PRE TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * ENV settles in its listening state meanwhile, and the slicer's buffer holds THR on it.
 * The pull-up fights the resistor while PRE is high, about 100 nA for that phase only.
 XMQU TQ TPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XRQ TQ QX VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1609
+XRQ TQ QX VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1931
 XMQG QX VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCQ TQ VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XI7N TQB TQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -173,4 +173,6 @@ Cw10 ENB VSS 5f
 Cw17 ENC VSS 10f
 Cw18 ENCB VSS 5f
 Cw19 D VSS 5f
+Cw20 FU1 VSS 1f
+Cw21 FU2 VSS 1f
 .ends hw_pre
