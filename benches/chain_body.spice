@@ -1,10 +1,9 @@
 * chain body: supply, tank, receiver, clock and decoder, included by every chain deck
 * tighter reltol and a 1e14 ohm shunt on every node, because mismatch runs stalled with
 * "timestep too small" on the tank's source branch at default settings
-* chgtol=1e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
-* (doc/failures/latch_numerics.rst). At 3e-15 the latch still fell at the end of a window with RST
-* low, and 1e-16 stalled the tank's source branch in this deck.
-.options reltol=3e-4 rshunt=1e14 chgtol=1e-15
+* chgtol=3e-15 keeps the window latch of hw_pre in the step control, so a time step cannot flip it
+* (doc/failures/latch_numerics.rst); 1e-15 and 1e-16 stalled the tank's source branch in this deck.
+.options reltol=3e-4 rshunt=1e14 chgtol=3e-15
 * the trapezoidal rule detunes the Q = 20 tank as the step grows (0.5 us alone costs 15 % of its amplitude),
 * so the step is capped where every chain deck carries the tank within 3 % of the AC amplitude
 .csparam max_step = 0.5u

@@ -109,12 +109,14 @@ Operation
 Start-up
 ~~~~~~~~
 
-When EN rises, the reference starts in about 10 us. Once VB has risen,
-hw_pre holds PRE for about 38 us at ss_cold (about 30 us at tt), which ties
-the gain stages' coupling nodes to VB and shorts the detector's summing
-resistors. PRET then runs about 25 us more at ss_cold while ENV settles in
-its listening state, and a unity-gain buffer of ENV holds THR on it
-throughout. PK is tied to its follower copy of ENV and DOUT is held low
+When EN rises, the reference starts and VB reaches 90 % of its value 14 to
+18 us later. hw_pre then holds PRE for about 37 us at ss_cold (27 us at tt,
+20 us at ff_hot), which ties the gain stages' coupling nodes to VB and
+shorts the detector's summing resistors. PRET then runs about 30 us more at
+ss_cold (23 us at tt, 18 us at ff_hot) while ENV settles in its listening
+state, and a unity-gain buffer of ENV holds THR on it throughout. Both
+phases are RC timers, so they last the same at -40 and 105 C and at either
+supply. PK is tied to its follower copy of ENV and DOUT is held low
 until PRET ends. RDY rises at the end of PRET, and FAST then shunts the
 threshold resistor for about 1 ms so that THR follows any rest offset
 quickly.
@@ -125,10 +127,10 @@ about 5 mV/us (3.5 mV/us at ss_cold, 7 mV/us at ff_hot), and starts it
 about 5 to 8 us after the supply stops rising. The reference's start-up
 clamp rises with the supply, so VB and VCM are held while the reference
 starts however fast the supply comes up. From the supply's final value to
-the first valid edge took 93 to 98 us at tt, 123 to 127 us at ss_cold and
-77 to 82 us at ff_hot for ramps of 10, 30, 50 and 100 us (startup bench
-with ``--at ramp=1``, commit 4cd8b78, extracted core). The start-up curve
-below shows the sequence at tt after an enable.
+the first valid edge took 101 to 108 us at tt, 127 to 129 us at ss_cold and
+86 to 92 us at ff_hot for ramps of 10, 30 and 100 us (startup bench with
+``--at ramp=1``, commit 904ff42, extracted core, the 30 us ramp at ss_cold
+only). The start-up curve below shows the sequence at tt after an enable.
 
 Frame
 ~~~~~
@@ -656,22 +658,20 @@ Every row that is not met, and every check still open, stands in
 signoff/pending with its figure. The ones that bear on using the IP are
 these.
 
-- The time from EN to RDY and the first valid edge is 124.7 us at
-  ss_cold on nominal devices, against a limit of 150 us (whole run of commit
-  1637805, extracted core). With 20 mismatch samples at ss_cold and a true
-  3 mV at the tank, in the same run, 18 are within 150 us, one short of the row's
-  19, and the slowest takes 176 us: in it the threshold was captured 2.3 mV
-  above its settled value and then relaxed through the FAST shunt, and in
-  the other miss (161 us) the first edge came 69 us after the carrier
-  (doc/failures/startup_mismatch.rst). Allow about 250 us from EN before
+- The time from EN to a settled threshold and the first valid edge is
+  127.4 us at ss_cold on nominal devices, against a limit of 150 us
+  (commit 904ff42, extracted core). Of 20 mismatch samples at ss_cold with
+  a true 3 mV at the tank, 19 are within 150 us, as the row asks, and the
+  slowest takes 155 us, because its first edge comes 67.5 us after the
+  carrier (doc/failures/hot_capture.rst). Allow about 160 us from EN before
   the first frame.
 - With EN tied high, the supply must reach its final value within 0.1 ms.
   A ramp to 1.98 V in 0.25 ms (7.9 mV/us) is not held by the slope detector
   at ff_hot (threshold about 7 mV/us), the sequence then runs while VDD is
   still rising, and the threshold is captured 195 mV off, so no valid edge
   follows for milliseconds (commit 4cd8b78). At tt and ss_cold the 0.25 ms
-  ramp was held and ready in 87 and 120 us. With a slower supply, hold EN
-  low until VDD has settled.
+  ramp was held on that commit, and ready in 87 and 120 us. With a slower
+  supply, hold EN low until VDD has settled.
 - The decoder drops a frame when glitches fall next to both edges of one
   like-edge interval and move them apart by more than half a half-bit
   (8 listed cases of its testbench).

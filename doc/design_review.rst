@@ -299,13 +299,11 @@ runs of the kit's models.
      - ready_time at ss_cold has about 13 us of margin, and the PRE timer's
        NB unit moves it by about 5 % per sigma.
      - threatens ready_time on silicon
-     - answered in part by the capture of row 33; the ready_mismatch row
-       held 19 of 20 samples with about 3.47 mV at the tank, but 18 of 20
-       at a true 3 mV (whole run of commit 0c15af6), so it is open, and a
-       third split of the timers showed that no split serves both ss_cold
-       and ff_hot (doc/failures/startup_mismatch.rst)
-     - startup bench at every corner, ready_mismatch (listed in
-       signoff/pending)
+     - answered by the capture of row 33 and the RC timers of row 42; no
+       split of the reference-current timers served both ss_cold and
+       ff_hot (doc/failures/startup_mismatch.rst)
+     - startup bench at every corner, ready_mismatch (19 of 20 samples at
+       ss_cold, commit 904ff42)
 
 A later review compared the benches' tank amplitude with an AC analysis of
 the tank and the receiver. Rows 31 and 32 are its findings.
@@ -368,8 +366,8 @@ power-down state against the plan, gave rows 33 to 36.
      - THR is captured from ENV in its listening state: the summing shorts
        open with PRE, and a unity-gain buffer of ENV drives THR until PRET
        ends about 25 us later at ss_cold (doc/failures/startup_mismatch.rst)
-     - ready_mismatch (19 of 20 samples at ss_cold with about 3.47 mV at
-       the tank, 18 of 20 at a true 3 mV, listed open), ready_time
+     - ready_mismatch (19 of 20 samples at ss_cold, commit 904ff42),
+       ready_time
    * - 34
      - FAST, PTIE and ARMED sit at VDD in power-down, because PRE clears the
        idle timer while EN is low.
@@ -475,3 +473,9 @@ those findings.
      - breaks ready_time on fast ramps
      - STRT's 2 pF returns to VDD
      - ready_ramp_10us, ready_ramp_30us
+   * - 42
+     - At 105 C the reference-current timers end before ENV settles and the
+       buffer's mirror adds -1.4 mV, so THR starts 3 to 7 mV low.
+     - breaks ready_time at 105 C
+     - RC timers, cascoded buffer mirror
+     - ready_hot_low, ready_hot_high

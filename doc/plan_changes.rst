@@ -85,9 +85,11 @@ Reference and precharge
 
 - hw_ref drives VB and VCM from NMOS source followers whose replica diode
   sits in each listening leg, and has no PRE boost and no PRE input. It
-  holds VB, VCM and the follower gates at VSS for about 8 us after its loop
-  starts, because the start-up kick briefly lifted them to 1.7 V. The
-  start-up injector is 0.42/8, and VB and VCM each carry 2 pF to VSS.
+  holds VB, VCM and the follower gates at VSS for 12 to 23 us after its loop
+  starts, because the start-up kick briefly lifted them to 1.7 V, and the
+  hold's capacitor returns to VDD so that a supply ramp with EN high is held
+  too. The start-up injector is 0.42/8, and VB and VCM each carry 2 pF to
+  VSS.
 - The sequence has two phases instead of the plan's PRE then PRET with THR
   tied to ENV. PRE holds the coupling nodes and the summing shorts (hw_core's
   PRE and PRET pins are both wired to hw_pre's PRE). PRET then holds THR, PK
@@ -97,6 +99,14 @@ Reference and precharge
   PRET is high, so THR's 25 pF never loads the detector. The buffer stays on
   (800 nA at tt), and its offset (sigma 0.5 mV) is counted in the mean
   path's budget, 1.11 mV with the comparator's input pair against 1.3 mV.
+  Low-Vt cascodes hold its mirror's drains equal, so its systematic offset
+  stays under 0.1 mV from -40 to 105 C.
+- Both timers of hw_pre discharge their MIM capacitors from VDD through
+  res_xhigh_po instead of with reference current. A reference-current timer
+  runs 1.6 times shorter at 105 C than at -40 C, while the nodes that PRE
+  and the capture wait for settle with C n UT / I, which holds over
+  temperature. The RC timers hold over temperature and supply and follow
+  the process as that settling does.
 - The PRE timer starts when VB rises, not when EN does, so the reference's
   start-up overshoot on NB does not shorten PRE, and PRE lasts the same
   after an enable and after a supply ramp.
@@ -106,9 +116,9 @@ Reference and precharge
   pins, so the detector's and the slicer's clamps hold ENV, THR and PK at
   VSS while the supply ramps, and two more NB units load VB so the ramp
   coupled through the stage outputs does not lift it. RDY stays low while the
-  detector is on. A ramp slower than the detector's threshold (about 0.3 ms
-  to full supply at ff_hot, 0.5 ms at ss_cold) runs the sequence on a moving
-  supply.
+  detector is on. A ramp slower than the detector's threshold runs the
+  sequence on a moving supply, and a ramp to 1.98 V in 0.25 ms at ff_hot is
+  already that slow.
 - FAST, PTIE and ARMED are gated by ENC, so they are low in power-down. PRE
   and PRET stay high there, holding the sequence in reset, and every node
   they switch is clamped.

@@ -45,11 +45,13 @@ def figures(log):
     return values
 
 
-def simulate(bench, corner, out, at=None, schematic=False, config=CONFIG):
+def simulate(bench, corner, out, at=None, schematic=False, config=CONFIG, samples=None):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out.relative_to(ROOT)),
                "-j", str(JOBS)]
     if at:
         command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     if schematic:
         command.append("--schematic")
     print("datasheet: " + " ".join(command), flush=True)
@@ -130,8 +132,11 @@ def run_supply():
 
 def run_startup():
     out = WORK / "startup"
-    command = simulate("startup", "tt", out)
-    run = next((out / "spec" / "startup").iterdir())
+    # the plain enable run; the bench's other rows add ramp and crossing runs beside it
+    command = simulate("startup", "tt", out, samples=0)
+    run = out / "spec" / "startup" / "tt"
+    if not (run / "run.sp").exists():
+        sys.exit(f"datasheet: no start-up run at {run}")
     deck = (run / "run.sp").read_text()
 
     # Save and write the start-up nodes after the second run

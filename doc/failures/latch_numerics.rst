@@ -175,3 +175,22 @@ The analysis also needed the deck without its reset (see the distance
 package's notes), which the deck of commit ef31caa had and the deck in CI
 no longer has (signoff/pending, wcd-chain), so wcd/runs.txt holds no
 startup line, and a rerun takes the deck of that commit.
+
+The end of the window
+---------------------
+
+After RC timers took over PRE and the capture (doc/failures/hot_capture.rst),
+the chain at tt and 3 mV (extracted core, chgtol=3e-15), on the cells of
+commit 904ff42 without the window timer's wire loads on FU1 and FU2, had
+the latch fall at 1203.09 us, at the end of the window that PRE opens, with
+RST at 0 V while DONE had only begun to rise (0.04 V). DONE would have reset
+it about 4 us later, so the frame was recovered with the same margin, but
+latch_chain counts the fall. The fall came within one 41 ns step. With
+chgtol=1e-15 the window ended on RST, but three chain runs stalled on
+"timestep too small" (tt and ff_hot at 300 mV at 3.196 ms, tt at 1.5 mV at
+2.860 ms), so the chain body stays at 3e-15. With 1 fF of estimated wiring
+on FU1 and FU2, as commit 904ff42 has, no chain run at 3e-15 counted a
+flip (``signoff sim signoff/homingwake.toml chain``), but a rerun
+of the tt deck with more nodes saved had the latch fall again at
+1203.37 us. The flip is therefore still possible in the chain decks, and it
+is listed in signoff/pending.

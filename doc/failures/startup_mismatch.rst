@@ -281,3 +281,13 @@ sets the first edge. The capture buffer carries about 1 %. A larger NB leg
 (more units of the same 4/8 source and 4/2 diode in parallel) would halve
 the leg's own terms for about 0.3 uA more listening current; it is not
 built or run yet.
+
+Outcome
+-------
+
+The timers that doc/failures/hot_capture.rst describes, and the buffer's
+cascoded mirror, brought the samples to 19 of 20 within 150 us at ss_cold
+(commit 904ff42), which meets the row. Sample 6 captured THR 1.70 mV high
+and was ready at 142.5 us. Sample 7 still misses, at 155.2 us, because its
+first edge comes 67.5 us after the carrier, and the next slowest sample was
+ready at 142.5 us.

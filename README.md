@@ -33,7 +33,7 @@ datasheet.
 | hw_gain | cells/hw_gain.spice | two source-coupled NMOS stages on 600 kohm res_high_po loads, each AC-coupled through 2 pF MIM and 5 Mohm res_xhigh_po |
 | hw_det | cells/hw_det.spice | three follower pairs (tank, second stage input, detector input) peak-holding on 3.9 pF, summed 1:1:3 into a 10 us filter |
 | hw_slicer | cells/hw_slicer.spice | mean path: THR = ENV through 40 Mohm onto 25 pF (1 ms), low-Vt PMOS comparator with a built-in offset X of about 5.6 mV and about 7 mV of hysteresis; a unity-gain buffer of ENV drives THR while PRET is high; peak path: PK holds the peak of a follower copy of ENV on 20 pF, and a second comparator trips about 20 mV below it; DOUT needs both |
-| hw_pre | cells/hw_pre.spice | holds everything while EN is low or VDD is still rising (ENC), then PRE for about 38 us from VB's rise at ss_cold (coupling nodes and summing shorts), then PRET for about 25 us more while THR is captured from ENV in its listening state, RDY after PRET, a FAST window of about 1 ms, and an idle timer that re-arms FAST after about 1 ms of silence and ties PK to ENV's copy while armed |
+| hw_pre | cells/hw_pre.spice | holds everything while EN is low or VDD is still rising (ENC), then PRE for about 37 us from VB's rise at ss_cold and 27 us at tt (coupling nodes and summing shorts), then PRET for about 30 us more at ss_cold and 23 us at tt while THR is captured from ENV in its listening state, both timed by RC discharges that hold over temperature and supply, RDY after PRET, a FAST window of about 1 ms, and an idle timer that re-arms FAST after about 1 ms of silence and ties PK to ENV's copy while armed |
 | hw_core | cells/hw_core.spice, layout/core.py | hw_gain and hw_det, drawn by a gdstk script and signed off on its own in signoff/core.toml |
 | hw_rx | cells/hw_rx.spice | the analog top, instances only |
 | decoder | rtl/hw_sync.sv, rtl/hw_manchester.sv | two-flop synchronisers on both clock edges, glitch filter of three half-clock samples, like-edge interval decoder at 32.768 kHz |
