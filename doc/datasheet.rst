@@ -5,7 +5,7 @@ homingwake is a 125 kHz wake-up receiver hard macro in SKY130, built with
 the 1.8 V devices for a 1.62 to 1.98 V supply and -40 to 105 C. It takes the
 on-off-keyed carrier of an LF coil, Manchester coded at 4 kbit/s, and raises
 WAKE when a frame carries the 16-bit identifier that is set on its pins. It
-listens at 6.7 uA and sleeps at 0.6 nA at tt, 1.8 V and 27 C, and it recovers
+listens at 7.5 uA and sleeps at 0.6 nA at tt, 1.8 V and 27 C, and it recovers
 every bit of a frame from 3 mV peak differential at the tank to 300 mV at
 every corner.
 
@@ -182,7 +182,7 @@ ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff,
 
 .. datasheet table: written by tools/datasheet_table.py
 
-Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
+Run: ``signoff run signoff/homingwake.toml`` on commit 6f53947.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
    * - Listening current, analog blocks
      - tt
      - 
-     - 7.462
+     - 7.461
      - 
      - uA
      - at most 12
@@ -230,7 +230,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
    * - Power-down current, analog blocks
      - tt
      - 
-     - 0.6308
+     - 0.631
      - 
      - nA
      - at most 50
@@ -245,9 +245,9 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
      - extracted core
    * - Enable to settled threshold and first valid slicer edge
      - ff_hot, ss_cold, tt
-     - 81.59
-     - 95.55
-     - 124.7
+     - 93.81
+     - 107.5
+     - 127.4
      - us
      - at most 150
      - extracted core
@@ -270,7 +270,7 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
    * - Model sensitivity against transistors, bisection on the burst
      - tt
      - 
-     - 0.444
+     - 0.333
      - 
      - dB
      - at most 1.5
@@ -341,41 +341,41 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=3
-     - 1.007
+     - 1.01
      - 
-     - 1.007
+     - 1.01
      - mV
      - at most 3
      - extracted core
    * - peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget
      - ff_hot, amp_mv=300
-     - 2.824
+     - 2.799
      - 
-     - 2.824
+     - 2.799
      - mV
      - at most 3
      - extracted core
    * - tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV
      - ff_hot, ss_cold, tt, amp_mv=3
-     - 2.222
-     - 2.228
-     - 2.276
+     - 2.232
+     - 2.232
+     - 2.264
      - %
      - at most 3
      - extracted core
    * - tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV
      - ff_hot, ss_cold, tt, amp_mv=300
-     - 0.6119
-     - 0.7209
-     - 0.8496
+     - 0.6599
+     - 0.7204
+     - 0.8515
      - %
      - at most 3
      - extracted core
    * - tank amplitude of the burst's longest carrier run against amp_mv, in every burst sample
      - ss_cold
-     - 2.545
+     - 2.538
      - 
-     - 2.654
+     - 2.65
      - %
      - at most 3
      - extracted core
@@ -389,17 +389,17 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
      - model with the RTL in d_cosim
    * - tank amplitude of the startup stream's third carrier run against amp_mv
      - ff_hot, ss_cold, tt
-     - 1.786
-     - 1.786
-     - 2.091
+     - 1.73
+     - 1.73
+     - 1.82
      - %
      - at most 3
      - extracted core
    * - Supply ramp from 0 in 100 us with EN tied high to ready, counted from the supply's final value
      - ff_hot, ss_cold, tt, ramp=1
-     - 77.83
-     - 92.97
-     - 124.8
+     - 86.19
+     - 101.4
+     - 127
      - us
      - at most 150
      - extracted core
@@ -411,11 +411,59 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
      - rises
      - at most 1
      - extracted core
+   * - Supply ramp from 0 in 10 us with EN tied high to ready, counted from the supply's final value
+     - ff_hot, ss_cold, tt, ramp=1 tramp=10u
+     - 91.99
+     - 108.1
+     - 129.3
+     - us
+     - at most 150
+     - extracted core
+   * - RDY rises once on a 10 us supply ramp with EN tied high
+     - ff_hot, ss_cold, tt, ramp=1 tramp=10u
+     - 1
+     - 1
+     - 1
+     - rises
+     - at most 1
+     - extracted core
+   * - Supply ramp from 0 in 30 us with EN tied high to ready, counted from the supply's final value
+     - ss_cold, ramp=1 tramp=30u
+     - 127.9
+     - 
+     - 127.9
+     - us
+     - at most 150
+     - extracted core
+   * - RDY rises once on a 30 us supply ramp with EN tied high
+     - ss_cold, ramp=1 tramp=30u
+     - 1
+     - 
+     - 1
+     - rises
+     - at most 1
+     - extracted core
+   * - Enable to settled threshold and first valid slicer edge at 105 C and 1.62 V
+     - ff_hot, ss_cold, tt, temp=105 vdd=1.62
+     - 93.5
+     - 108
+     - 126.1
+     - us
+     - at most 150
+     - extracted core
+   * - Enable to settled threshold and first valid slicer edge at 105 C and 1.98 V
+     - ss_cold, tt, temp=105 vdd=1.98
+     - 108.8
+     - 108.8
+     - 128.9
+     - us
+     - at most 150
+     - extracted core
    * - Enable to ready within 150 us, 19 of 20 samples
      - ss_cold
-     - 0.9
+     - 0.95
      - 
-     - 0.9
+     - 0.95
      - share
      - at least 0.95
      - extracted core
@@ -454,9 +502,9 @@ Run: ``signoff run signoff/homingwake.toml`` on commit a23deaf.
 
 .. end of datasheet table
 
-The continuous figures behind those rows come from the same run, read from
-each bench's own output in its run folder. They are from the extracted core
-unless the source says otherwise.
+The continuous figures behind those rows come from the same run (commit
+6f53947), read from each bench's own output in its run folder. They are
+from the extracted core unless the source says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -468,51 +516,51 @@ unless the source says otherwise.
      - Unit
      - Bench
    * - Slicer margin, 8-bit frame at 3 mV
-     - 9.62
-     - 11.87
-     - 12.01
+     - 8.23
+     - 10.20
+     - 9.52
      - mV
      - chain
    * - Slicer margin, 8-bit frame at 300 mV
-     - 19.32
-     - 25.06
-     - 27.16
+     - 19.39
+     - 25.57
+     - 28.02
      - mV
      - chain
    * - Idle margin, no carrier
-     - 9.92
-     - 11.73
-     - 14.52
+     - 7.02
+     - 8.73
+     - 11.21
      - mV
      - chain at 3 mV
    * - ENV step at 3 mV
-     - 42.0
-     - 50.7
-     - 55.4
+     - 40.4
+     - 48.6
+     - 52.9
      - mV
      - core_step (signoff/core.toml)
    * - Burst sensitivity, 4 bits after an idle interval
      -
-     - 1.65
+     - 1.62
      -
      - mV
      - model_sens (transistors)
    * - Burst margin at 3 mV, least of 20 mismatch samples
-     - 2.44
+     - 2.05
      -
      -
      - mV
      - burst
    * - Listening current
      -
-     - 6.65
-     - 10.32
+     - 7.46
+     - 11.40
      - uA
      - supply
    * - Power-down current
      -
-     - 0.59
-     - 117.6
+     - 0.63
+     - 118.0
      - nA
      - supply
    * - Reference current
@@ -528,15 +576,15 @@ unless the source says otherwise.
      - us
      - refstart
    * - Settling after EN (t_settle)
-     - 98.9
-     - 66.2
-     - 49.1
+     - 85.1
+     - 66.8
+     - 51.0
      - us
      - startup
    * - First valid edge after the carrier (t_first)
-     - 46.2
-     - 41.7
-     - 42.1
+     - 42.3
+     - 40.7
+     - 42.8
      - us
      - startup
    * - WAKE after the last payload bit

@@ -54,20 +54,20 @@ judges the drawn core on its own. Rows that are not met stand in
 signoff/pending with their figures.
 
 <!-- results: written by tools/results_table.py -->
-Run: `signoff run signoff/homingwake.toml` on commit a23deaf. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
+Run: `signoff run signoff/homingwake.toml` on commit 6f53947. hw_core (the gain stages and the detector) is its extracted layout, capacitance only; hw_ref, hw_slicer and hw_pre are schematics with estimated wire loads. The table's word "schematic" is signoff's for that mix.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 8-bit Manchester pattern recovered at 3 mV, typical | at least 8 | 8 | bits | tt amp_mv=3 | 8 | 8 | met on the schematic |
 | All 8 bits recovered at 3 mV peak differential, extracted core | at least 8 | 8 | bits | tt amp_mv=3 | 8 | 8 | met on the schematic |
 | All 8 bits recovered at 300 mV peak differential | at least 8 | 8 | bits | tt amp_mv=300 | 8 | 8 | met on the schematic |
-| Listening current, analog blocks | at most 12 | 7.4618 | uA | tt | 7.4618 | 7.4618 | met on the schematic |
-| Power-down current, analog blocks | at most 50 | 0.63082 | nA | tt | 0.63082 | 0.63082 | met on the schematic |
-| Power-down current at 105 C, fast (stretch) | at most 300 | 117.96 | nA | ff_hot | 117.96 | 117.96 | met on the schematic (stretch) |
-| Enable to settled threshold and first valid slicer edge | at most 150 | 124.69 | us | ss_cold | 81.594 | 124.69 | met on the schematic |
+| Listening current, analog blocks | at most 12 | 7.4613 | uA | tt | 7.4613 | 7.4613 | met on the schematic |
+| Power-down current, analog blocks | at most 50 | 0.631 | nA | tt | 0.631 | 0.631 | met on the schematic |
+| Power-down current at 105 C, fast (stretch) | at most 300 | 117.98 | nA | ff_hot | 117.98 | 117.98 | met on the schematic (stretch) |
+| Enable to settled threshold and first valid slicer edge | at most 150 | 127.4 | us | ss_cold | 93.814 | 127.4 | met on the schematic |
 | Reference start-up from all nodes at 0 V (self-biased block) | at most 50 | 9.14 | us | ss_cold | 6.32 | 9.14 | met on the schematic |
 | Slicer toggles correctly on a 3 mV four-bit burst, 19 of 20 samples | at least 0.95 | 1 | share | ss_cold, mean of 20 samples | 1 | 1 | met on the schematic |
-| Model sensitivity against transistors, bisection on the burst | at most 1.5 | 0.444 | dB | tt | 0.444 | 0.444 | met on the schematic |
+| Model sensitivity against transistors, bisection on the burst | at most 1.5 | 0.333 | dB | tt | 0.333 | 0.333 | met on the schematic |
 | 8 bits recovered at 1.5 mV, typical (stretch) | at least 8 | 2 | bits | tt amp_mv=1.5 | 2 | 2 | missed on the schematic (stretch) |
 | Self-checking bench on the model: 16-bit identifier, wake pin, wrong identifiers | at most 0 | 0 | cases | tt | 0 | 0 | met on the schematic |
 | Reset test in Icarus: unknown outputs after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -76,62 +76,62 @@ Run: `signoff run signoff/homingwake.toml` on commit a23deaf. hw_core (the gain 
 | Worst setup and hold slack at the fast corner, 5% derate | at least 0 | 0.1593 | ns | tt | 0.1593 | 0.1593 | met |
 | 4 payload bits at 3 mV with the slicer's offset moved by plus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
 | 4 payload bits at 3 mV with the slicer's offset moved by minus 3 sigma | at least 4 | 4 | bits | ff_hot amp_mv=3 | 4 | 4 | met on the schematic |
-| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 2.8245 | mV | ff_hot amp_mv=300 | 1.0073 | 2.8245 | met on the schematic |
-| tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV | at most 3 | 2.2758 | % | ff_hot amp_mv=3 | 0.61186 | 2.2758 | met on the schematic |
-| tank amplitude of the burst's longest carrier run against amp_mv, in every burst sample | at most 3 | 2.6538 | % | ss_cold sample 11 | 2.5454 | 2.6538 | met on the schematic |
-| tank amplitude of the wake cases' sync carrier against amp_mv, on the model | at most 3 | 2.0156 | % | tt | 2.0156 | 2.0156 | met on the schematic |
-| tank amplitude of the startup stream's third carrier run against amp_mv | at most 3 | 2.0911 | % | ss_cold | 1.7859 | 2.0911 | met on the schematic |
-| Supply ramp from 0 in 100 us with EN tied high to ready, counted from the supply's final value | at most 150 | 124.8 | us | ss_cold ramp=1 | 77.827 | 124.8 | met on the schematic |
+| peak-to-peak ENV ripple at the end of the sync carrier, against the plan's 3 mV budget | at most 3 | 2.7995 | mV | ff_hot amp_mv=300 | 1.0098 | 2.7995 | met on the schematic |
+| tank amplitude of the chain's longest carrier run against amp_mv, at 3 and 300 mV | at most 3 | 2.2639 | % | ff_hot amp_mv=3 | 0.65991 | 2.2639 | met on the schematic |
+| tank amplitude of the burst's longest carrier run against amp_mv, in every burst sample | at most 3 | 2.6497 | % | ss_cold sample 19 | 2.538 | 2.6497 | met on the schematic |
+| tank amplitude of the wake cases' sync carrier against amp_mv, on the model | at most 3 | 2.0162 | % | tt | 2.0162 | 2.0162 | met on the schematic |
+| tank amplitude of the startup stream's third carrier run against amp_mv | at most 3 | 1.8203 | % | ss_cold | 1.7297 | 1.8203 | met on the schematic |
+| Supply ramp from 0 in 100 us with EN tied high to ready, counted from the supply's final value | at most 150 | 127.02 | us | ss_cold ramp=1 | 86.186 | 127.02 | met on the schematic |
 | RDY rises once, after the threshold is captured, on a supply ramp with EN tied high | at most 1 | 1 | rises | tt ramp=1 | 1 | 1 | met on the schematic |
-| Enable to ready within 150 us, 19 of 20 samples | at least 0.95 | 0.9 | share | ss_cold, mean of 20 samples | 0.9 | 0.9 | missed on the schematic |
+| Supply ramp from 0 in 10 us with EN tied high to ready, counted from the supply's final value | at most 150 | 129.27 | us | ss_cold ramp=1 tramp=10u | 91.989 | 129.27 | met on the schematic |
+| RDY rises once on a 10 us supply ramp with EN tied high | at most 1 | 1 | rises | tt ramp=1 tramp=10u | 1 | 1 | met on the schematic |
+| Supply ramp from 0 in 30 us with EN tied high to ready, counted from the supply's final value | at most 150 | 127.87 | us | ss_cold ramp=1 tramp=30u | 127.87 | 127.87 | met on the schematic |
+| RDY rises once on a 30 us supply ramp with EN tied high | at most 1 | 1 | rises | ss_cold ramp=1 tramp=30u | 1 | 1 | met on the schematic |
+| Enable to settled threshold and first valid slicer edge at 105 C and 1.62 V | at most 150 | 126.09 | us | ss_cold temp=105 vdd=1.62 | 93.503 | 126.09 | met on the schematic |
+| Enable to settled threshold and first valid slicer edge at 105 C and 1.98 V | at most 150 | 128.88 | us | ss_cold temp=105 vdd=1.98 | 108.84 | 128.88 | met on the schematic |
+| Enable to ready within 150 us, 19 of 20 samples | at least 0.95 | 0.95 | share | ss_cold, mean of 20 samples | 0.95 | 0.95 | met on the schematic |
 | changes of the window latch that no SET, RST or end of the window explains, in the main frame | at most 0 | 0 | flips | tt amp_mv=3 | 0 | 0 | met on the schematic |
 | changes of the window latch that no SET, RST or end of the window explains, in every burst sample | at most 0 | 0 | flips | ss_cold sample 1 | 0 | 0 | met on the schematic |
 | Burst sensitivity on the model, its prediction of the 3 mV headline | at most 3 | 1.5559 | mV | tt | 1.5559 | 1.5559 | met on the schematic |
 
-Run: `signoff run signoff/core.toml` on commit a23deaf, hw_core extracted between the schematics of the other blocks.
+Run: `signoff run signoff/core.toml` on commit 6f53947, hw_core extracted between the schematics of the other blocks.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENV step at 3 mV peak differential, extracted core | at least 40 | 40.383 | mV | ss_cold amp_mv=3 | 40.383 | 52.785 | met |
-| tank amplitude of core_step's steady carrier against amp_mv | at most 3 | 2.6123 | % | ff_hot amp_mv=3 | 2.2033 | 2.6123 | met |
+| ENV step at 3 mV peak differential, extracted core | at least 40 | 40.407 | mV | ss_cold amp_mv=3 | 40.407 | 52.931 | met |
+| tank amplitude of core_step's steady carrier against amp_mv | at most 3 | 2.4713 | % | ss_cold amp_mv=3 | 2.2173 | 2.4713 | met |
 <!-- end of results -->
 
-Figures of the same run (commit a23deaf, extracted core, every deck's tank
-within 3 % of amp_mv): the startup bench gives t_ready_us = 95.6 at tt,
-124.7 at ss_cold and 81.6 at ff_hot on nominal devices. The chain's slicer
-margin at a true 3 mV (vtank_mv 2.93) is 10.2 mV at tt, 8.2 mV at ss_cold
-and 9.5 mV at ff_hot, and at 300 mV 19.4 mV or more. model_sens found a
-burst sensitivity of 1.56 mV on the model and 1.64 mV on the transistors at
-tt (delta_db 0.444, with a transistor bracket of 0.11 dB). The wake bench
-ran 33 cases on the model with hw_logic in d_cosim, with no failure, and the
-flow routed hw_logic with no violation. The decoder testbench passes 4387
-cases and fails 8 listed misses, and the correlator testbench passes 167
-cases (doc/decoder.rst). One row is missed: ready_mismatch, 18 of 20
-start-up samples at ss_cold within 150 us against 19
-(doc/failures/startup_mismatch.rst); it stands in signoff/pending, and
-signoff's verdict on signoff/homingwake.toml is therefore SIGNOFF OPEN,
-not a sign-off. The frame cases outside CI (two frames, and the leading
-pairs 00, 01 and 11 at 3 and 300 mV) were met at every corner on commit
-d20a209 (`make frames`, doc/frames.rst). The worst-case distance of the
-burst margin was 3.28 at ss_cold and 4.75 at ff_hot (schematic, commit
-c265767, doc/wcd.rst), with the earlier offset source and amplitude, and that
-of t_ready at ss_cold is 2.35 (schematic, commit ef31caa, true 3 mV), led by
-the NB leg of hw_ref and the slicer's mirror.
+Figures of the same run (commit 6f53947, extracted core, every deck's tank
+within 3 % of amp_mv): the startup bench gives t_ready_us = 107.5 at tt,
+127.4 at ss_cold and 93.8 at ff_hot on nominal devices, 93.5 to 128.9 at
+105 C on both supplies, and 86.2 to 129.3 after supply ramps of 10 to 100 us
+with EN tied high. The chain's slicer margin at a true 3 mV (vtank_mv 2.93)
+is 10.2 mV at tt, 8.2 mV at ss_cold and 9.5 mV at ff_hot, and at 300 mV
+19.4 mV or more. model_sens found a burst sensitivity of 1.56 mV on the
+model and 1.62 mV on the transistors at tt (delta_db 0.333, with a
+transistor bracket of 0.11 dB). The wake bench ran 33 cases on the model
+with hw_logic in d_cosim, with no failure, and the flow routed hw_logic with
+no violation. The decoder testbench passes 4387 cases and fails 8 listed
+misses, and the correlator testbench passes 167 cases (doc/decoder.rst).
+Every row is met, and signoff's verdict on both configurations is SIGNOFF
+PASS. The frame cases outside CI (two frames, and the leading pairs 00, 01
+and 11 at 3 and 300 mV) were met at every corner on commit d20a209, before
+the start-up sequence got its RC timers (`make frames`, doc/frames.rst).
+The worst-case distance of the burst margin was 3.28 at ss_cold and 4.75 at
+ff_hot (schematic, commit c265767, doc/wcd.rst), with the earlier offset
+source and amplitude, and that of t_ready at ss_cold was 2.35 (schematic,
+commit ef31caa, true 3 mV), with the earlier reference-current timers.
 doc/datasheet.rst has the figures over the corners.
 
-`.ci/run` on a clean clone of commit a23deaf, with an empty HOME, took
-24.5 minutes on 8 cores and 139 CPU-minutes (user and system time that
+`.ci/run` on a clean clone of commit 6f53947, with an empty HOME, took
+28.7 minutes on 8 cores and 163 CPU-minutes (user and system time that
 /usr/bin/time gave for the whole script). It ended with SIGNOFF PASS for
-signoff/core.toml and SIGNOFF OPEN for signoff/homingwake.toml, whose only
-open row is ready_mismatch. The same script on commit 1637805, whose cells
-and decks are the same, took 27.0 minutes and 154 CPU-minutes, so expect
-about a tenth either way. A third run, on commit 0d0f5fc with the
-same cells and decks, spent 1436 s in the spec stage of
-signoff/homingwake.toml against 956 s on a23deaf, so its whole time was
-over 30 minutes; the 30-minute budget therefore holds only on a machine as
-quiet as the a23deaf run had. It has not been run on 2 cores; from its CPU
-time, nearly all of it in single-threaded ngspice runs, it would take 70 to
-80 minutes there.
+signoff/core.toml and for signoff/homingwake.toml. Earlier runs of the same
+script varied by about a tenth with the machine's load, so the 30-minute
+budget holds only on a quiet machine. It has not been run on 2 cores; from
+its CPU time, nearly all of it in single-threaded ngspice runs, it would
+take about 85 minutes there.
 
 ## Running it
 
