@@ -419,8 +419,9 @@ those findings.
      - breaks ready_ramp at ss_cold, nominal and with mismatch
      - the pump is removed instead of waited out: the clamps hold ENV at
        VSS during the ramp and two NB units load VB while the slope detector
-       is on; the buffer's output load is 2.5 % wider, which takes its
-       systematic offset from +1.4 mV to about +0.2 mV at ss_cold
+       is on; the buffer's systematic offset, first trimmed at ss_cold by
+       a 2.5 % wider output load, is now held under 0.1 mV at every
+       crossing by low-Vt cascodes (row 42)
      - ready_ramp; startup prints thr_error_mv, +0.44, +0.08 and +0.56 mV
        on the ramp at ss_cold, tt and ff_hot (schematic, extracted core,
        commit 82abba6)

@@ -77,7 +77,8 @@ coupling, hold and threshold nodes, VB and VCM are held at VSS until the node
 STRT falls. STRT is precharged while EN is low and discharged by one NB unit
 into 2 pF, so the clamps let go 12 to 23 us after the loop starts (STRT
 below 0.4 V 16 us after an enable at tt, 23 us at ss_cold and 12 us at
-ff_hot, in the startup bench). The 2 pF returns to VDD, so a supply that
+ff_hot, read from the startup bench's waveforms on commit 904ff42 with the
+extracted core). The 2 pF returns to VDD, so a supply that
 ramps with EN already high carries STRT up with it and the clamps hold
 through that start as well. The follower gates VBI and VCI are held with
 them, and VB and VCM each carry 2 pF to VSS against kicks from the rest of

@@ -93,7 +93,7 @@ Reference and precharge
 - The sequence has two phases instead of the plan's PRE then PRET with THR
   tied to ENV. PRE holds the coupling nodes and the summing shorts (hw_core's
   PRE and PRET pins are both wired to hw_pre's PRE). PRET then holds THR, PK
-  and DOUT for about 25 us at ss_cold while ENV settles in its listening
+  and DOUT for about 30 us at ss_cold while ENV settles in its listening
   state, and RDY rises when PRET ends. THR is never tied to ENV: a
   unity-gain buffer of ENV in hw_slicer drives THR through a switch while
   PRET is high, so THR's 25 pF never loads the detector. The buffer stays on

@@ -58,7 +58,7 @@ Fix
 ---
 
 - Both timers of hw_pre discharge their capacitors from VDD through
-  res_xhigh_po (13.1 Mohm for PRE, 14.3 Mohm for the capture) instead of a
+  res_xhigh_po (about 13.1 Mohm for PRE and 14.3 Mohm for the capture) instead of a
   reference unit. Their length is R C times the log of the inverter's trip
   ratio, which holds over temperature and supply and follows the process
   like the settling that it waits for. An nfet switch gated by VB sits below
